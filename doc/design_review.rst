@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working cases by hand
+from the kit's Liberty tables and model cards. A second reading of the plan and the specification
+added three cases (R1 to R3). Each fault below held for the plan, was fixed there, and is owed the
+test or run named. "Runs" says whether that test runs in CI today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - DR1
+     - A clock-gated ``wl_en`` leads ``addr_q`` by 0.2 to 0.45 ns against one gate of dummy
+       predecode, so the old row pulses and takes the new row's data in a write.
+     - Breaks function
+     - ``wl_en`` comes from the ``start_t`` toggle flop on the address flops' clock, and the
+       decoder delays it through six gates against four on the address path.
+     - march prints ``wordline_peak_pct``; rows ``wordline_peak_run`` and ``wordline_peak_lv``
+       hold it under 10% of VDD. read prints the stage times.
+     - Yes
+   * - DR2
+     - A replica wordline taken straight from ``wl_en`` fires the replica as the real wordline
+       is only half up, leaving about 100 mV of split, and releases precharge early.
+     - Breaks the model, degrades margin
+     - A seventeenth dummy row drives ``rwl`` with a driver 15% weaker than a real row's, so
+       ``rwl`` trails every wordline on both edges. Precharge and driver release key on ``rwl``.
+     - read prints ``replica_lag_ns`` (rows ``replica_lag_run``, ``replica_lag_lv``, at least 0)
+       and ``split_mv`` (rows ``split_read_run``, ``split_read_lv``, at least 120 mV).
+     - Yes
+   * - DR3
+     - A 120 to 300 mV split window cannot hold because a 16-cell bit line swings fully within
+       a nanosecond, and the bit-line energy assumed 300 mV.
+     - Energy line wrong
+     - Only the 120 mV floor is held. Energy is budgeted at full swing. read prints
+       ``replica_ns``, from which the low-voltage stretch is taken.
+     - read at every corner and mode. The ratio of ``replica_ns`` with ``lv_mode`` 1 and 0 at
+       1.45 V is not printed by one run yet.
+     - Partly
+   * - DR4
+     - With no minimum low time, a write followed by a read meets unrestored bit lines and a
+       replica still low.
+     - Breaks function at legal timing
+     - Minimum low time 4.5 ns (run) and 10 ns (low voltage), minimum high time 5 and 12 ns.
+       The march runs at the minimum period and low time, the read at the minimum high time.
+     - march prints ``restore_mv`` and ``rbl_done_at_edge_pct`` at the edge after every write
+       (rows ``restore_run``, ``restore_lv``, ``replica_idle_run``, ``replica_idle_lv``).
+     - Yes
+   * - DR5
+     - ``sae`` fired in writes, and ``sa_iso`` and ``we_en`` were unordered, so a write could
+       overwrite ``dout``.
+     - Breaks the ``dout`` hold
+     - ``sae = rbl_done & read_q``, ``we_en`` is gated after ``sa_iso``, ``sa_iso`` falls at
+       the next edge after precharge.
+     - The read A, write B, idle, read A sequence and the Icarus assertion are not built yet.
+     - No
+   * - DR6
+     - Unreset latches give unknown ``dout`` and can rest metastable in a noiseless transient.
+     - Blocks the reset test
+     - ``rst_n`` forces ``dout`` to 0 through the output latch's third input. read writes both
+       words first and reads both polarities. standby resets, writes a checkerboard, stops the
+       clock and settles before it averages.
+     - read prints ``bits_switched`` (rows ``outputs_switch_run``, ``outputs_switch_lv``, 16),
+       standby prints ``node_difference_pct`` (row ``standby_hold``, at least 90%). The
+       power-up run with latches started both ways and the Icarus reset test are not built yet.
+     - Partly
+   * - DR7
+     - A minimum cell has a weaker-lobe sigma of at least 39 mV, and a longer pass gate lowers a
+       narrow device's threshold.
+     - Margin rows at risk
+     - Pass gates 0.8 um and pull-downs 1.6 um at minimum length, ratio from the pull-down
+       width.
+     - butterfly and write_margin, 200 samples, five corners, both temperatures. The sweep over
+       widths and pass-gate lengths and the DC run of threshold and on-current are not built.
+     - Partly
+   * - DR8
+     - The CPU caps add to 274 CPU-minutes, and a whole-macro march may take 6 to 16.
+     - Misses the CI aim
+     - KLU, bypass, few saved nodes, a 200 ps step limit in the functional benches and 50 ps in
+       read. Measured times are below.
+     - The CI run itself.
+     - Yes
+   * - DR9
+     - The model had no stage for the gate from ``rbl_done`` to ``sae``.
+     - Model rows at risk
+     - read prints ``sense_enable_stage_ns`` as its own stage for the model to sum.
+     - model_run, model_lv (model not built yet)
+     - No
+   * - DR10
+     - Bench buffers and loads on the macro supply inflate standby.
+     - Inflates a figure
+     - Bench drivers and loads sit on ``vbench``. standby averages the macro supply alone.
+     - standby
+     - Yes
+   * - R1
+     - A decoder slip that ignores ``addr[3:2]`` aliases words 0, 4, 8 and 12, which hold equal
+       checkerboard data, so the march passes with 4 usable words. Swapped outputs of equal parity
+       pass too.
+     - Escapes every row
+     - The address testbench writes each word with only its own bit set and reads all 16 back.
+     - Row ``address_unique`` at tt.
+     - Yes
+   * - R2
+     - Nothing holds the 120 mV split or the sense amplifier's 20 mV offset sigma, and two
+       mismatch samples of 16 amplifiers rarely show a 3 sigma fault.
+     - Production fails pass
+     - Rows on the march split at every corner and mode, and a fixed-seed Monte Carlo offset
+       testbench of the sense amplifier.
+     - Rows ``split_run``, ``split_lv`` (at least 120 mV) and ``sense_offset`` (sigma at most
+       20 mV, 50 samples at each corner).
+     - Yes
+   * - R3
+     - The clock reaches the flops late, so inputs need hold time that no table gave, and
+       benches that switch mid-cycle never show it.
+     - Wrong access at legal-looking timing
+     - Setup and hold at the pins are specified for each mode (README). The march and address
+       testbenches hold each input valid only from the setup time before its edge to the hold
+       time after it and drive the inverse level outside that window. The read testbench moves
+       each input once, at the hold time.
+     - march and address at every corner they run. The flow's input delays come with the flow,
+       which is not built.
+     - Partly
+
+CPU time
+--------
+
+Single runs, each on one core while up to five others ran, timed from the start of its deck to the
+end of its log under ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cap
+     - Measured
+   * - march, tt, run mode, first settings (100 ps step limit)
+     - 4 min
+     - about 13 min
+   * - march, ss, 1.45 V, low-voltage mode (200 ps step limit)
+     - 6 min
+     - 12.7 min
+   * - address, tt, run mode (34 cycles)
+     - none
+     - 6.1 min
+   * - read, ss, 1.62 V, -40 C
+     - 2 min
+     - 3.0 min
+   * - read, ss, 1.45 V, -40 C, low-voltage mode
+     - 2 min
+     - 4.9 min
+   * - standby, ff, 1.98 V, 85 C
+     - 3 min
+     - 3.8 min
+   * - butterfly, one sample
+     - 0.5 s
+     - 0.41 s
+   * - write_margin, one sample
+     - 0.5 s
+     - 0.46 s
+
+Every whole-macro run is over its cap. About 45 s of each goes into setting up the kit's
+transistors, each of which carries 48 binned models, and each run holds about 3 GB, so CI runs
+signoff on 6 cores. The step limit of the functional testbenches is now a fiftieth of the
+period. The whole CI run is timed in the CI log.

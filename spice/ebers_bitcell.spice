@@ -1,0 +1,27 @@
+* EBERS 6T bit cell
+
+* Both pull-downs sit on one active strip, on the same side of the n-well edge, with the
+* pull-ups on a second strip inside the well. A well or implant mask shift then moves the
+* two pull-downs together instead of skewing left against right.
+* Junctions are the drawn 0.29 um contacted diffusion, halved where two devices
+* share it, including the bit-line contact shared with the mirrored neighbour.
+
+.subckt ebers_bitcell bl blb wl vdd vss
+
+* pull-down strip
+* 1.6 um sets a cell ratio of 2 against the pass gate, the strip widens here
+xpd_left  q  qb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.23 as=0.23 pd=1.89 ps=1.89
+xpd_right qb q  vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.23 as=0.23 pd=1.89 ps=1.89
+
+* pass gates, same strip
+* 0.8 um keeps threshold sigma near 25 mV
+xpg_left  bl  wl q  vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.12 as=0.12 pd=1.09 ps=1.09
+xpg_right blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.12 as=0.12 pd=1.09 ps=1.09
+
+* pull-up strip, in the well
+* minimum width, weaker than the pass gate so the cell writes
+* 0.18 um long, since the off pull-up at 0.15 um leaks 3.7 nA at ff, 85 C
+xpu_left  q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.06 pd=1.42 ps=0.71
+xpu_right qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.06 pd=1.42 ps=0.71
+
+.ends ebers_bitcell

@@ -1,0 +1,100 @@
+* EBERS macro, 16 words by 16 bits
+
+.subckt ebers_macro clk rst_n ce we addr0 addr1 addr2 addr3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 lv_mode
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
+
+* clock into the controller flops
+xclock clk vss vss vdd vdd clock sky130_fd_sc_hd__clkbuf_4
+
+* controller, standard cells
+xcontrol clock rst_n ce we addr0 addr1 addr2 addr3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 rwl rbl_done
++ addr_q0 addr_q1 addr_q2 addr_q3
++ din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15
++ wl_en pre_n_control sae_control sa_iso_control we_en_control vdd vss ebers_ctrl
+
+xdriver pre_n_control sae_control sa_iso_control we_en_control pre_n sae sa_iso we_en vdd vss ebers_control_driver
+
+xdecoder addr_q0 addr_q1 addr_q2 addr_q3 wl_en
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss ebers_decoder
+
+xreplica rwl pre_n lv_mode rbl_done vdd vss ebers_replica
+
+* columns
+xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q0 we_en sae sa_iso rst_n dout0 vdd vss ebers_column
+xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q1 we_en sae sa_iso rst_n dout1 vdd vss ebers_column
+xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q2 we_en sae sa_iso rst_n dout2 vdd vss ebers_column
+xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q3 we_en sae sa_iso rst_n dout3 vdd vss ebers_column
+xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q4 we_en sae sa_iso rst_n dout4 vdd vss ebers_column
+xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q5 we_en sae sa_iso rst_n dout5 vdd vss ebers_column
+xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q6 we_en sae sa_iso rst_n dout6 vdd vss ebers_column
+xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q7 we_en sae sa_iso rst_n dout7 vdd vss ebers_column
+xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q8 we_en sae sa_iso rst_n dout8 vdd vss ebers_column
+xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q9 we_en sae sa_iso rst_n dout9 vdd vss ebers_column
+xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q10 we_en sae sa_iso rst_n dout10 vdd vss ebers_column
+xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q11 we_en sae sa_iso rst_n dout11 vdd vss ebers_column
+xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q12 we_en sae sa_iso rst_n dout12 vdd vss ebers_column
+xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q13 we_en sae sa_iso rst_n dout13 vdd vss ebers_column
+xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q14 we_en sae sa_iso rst_n dout14 vdd vss ebers_column
+xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n din_q15 we_en sae sa_iso rst_n dout15 vdd vss ebers_column
+
+* wire loads until the array is drawn
+* wordlines and column controls cross 16 columns, about 60 um of met1
+cwire_wl0 wl0 vss 6f
+cwire_wl1 wl1 vss 6f
+cwire_wl2 wl2 vss 6f
+cwire_wl3 wl3 vss 6f
+cwire_wl4 wl4 vss 6f
+cwire_wl5 wl5 vss 6f
+cwire_wl6 wl6 vss 6f
+cwire_wl7 wl7 vss 6f
+cwire_wl8 wl8 vss 6f
+cwire_wl9 wl9 vss 6f
+cwire_wl10 wl10 vss 6f
+cwire_wl11 wl11 vss 6f
+cwire_wl12 wl12 vss 6f
+cwire_wl13 wl13 vss 6f
+cwire_wl14 wl14 vss 6f
+cwire_wl15 wl15 vss 6f
+cwire_pre_n  pre_n  vss 7f
+cwire_sae    sae    vss 7f
+cwire_sa_iso sa_iso vss 7f
+cwire_we_en  we_en  vss 7f
+cwire_rst_n  rst_n  vss 7f
+cwire_clock  clock  vss 5f
+* din_q runs from the controller to each write driver
+cwire_din_q0 din_q0 vss 4f
+cwire_din_q1 din_q1 vss 4f
+cwire_din_q2 din_q2 vss 4f
+cwire_din_q3 din_q3 vss 4f
+cwire_din_q4 din_q4 vss 4f
+cwire_din_q5 din_q5 vss 4f
+cwire_din_q6 din_q6 vss 4f
+cwire_din_q7 din_q7 vss 4f
+cwire_din_q8 din_q8 vss 4f
+cwire_din_q9 din_q9 vss 4f
+cwire_din_q10 din_q10 vss 4f
+cwire_din_q11 din_q11 vss 4f
+cwire_din_q12 din_q12 vss 4f
+cwire_din_q13 din_q13 vss 4f
+cwire_din_q14 din_q14 vss 4f
+cwire_din_q15 din_q15 vss 4f
+
+.ends ebers_macro

@@ -1,0 +1,121 @@
+# EBERS
+
+EBERS is a 256-bit single-port SRAM hard macro, 16 words of 16 bits, for a SKY130 microcontroller.
+A read or a write takes one clock cycle. The rising clock edge starts the access, and a replica
+bit line times the read, so read data is valid a fixed access time after that edge. A static pin,
+`lv_mode`, selects run mode (1.62 to 1.98 V) or low-voltage mode (1.45 to 1.65 V). Both modes
+hold from -40 to 85 C.
+
+The bit cell is a 6T cell whose two pull-down NMOS lie on one active strip, on the same side of
+the n-well edge, with no shared contact. A well or implant mask shift then moves both pull-downs
+together instead of turning into a systematic left-right threshold offset (Mann et al.,
+"Non-random device mismatch considerations in nanoscale SRAM", Sections II and III). Extraction
+gives capacitance only, so this property is held by the drawn layout and not by simulation.
+
+Every analog block is hand-written SPICE on `nfet_01v8` and `pfet_01v8`. The controller is
+SystemVerilog, synthesised onto `sky130_fd_sc_hd` cells, and the testbenches simulate those cells
+with their extracted layout.
+
+```
+ clk rst_n ce we addr[3:0] din[15:0]                                lv_mode
+   |                                                                    |
+ +-v--------------------------+ addr_q, wl_en  +-----------------------+ |
+ | ebers_ctrl                 |--------------->| ebers_decoder         | |
+ | flops, start/stop toggles, |                | 2+2 NAND predecode,   |==> wl[15:0]
+ | sae = rbl_done & read      |                | NAND3 rows, drivers,  |
+ |                            |<---- rwl ------| dummy row             |--> rwl
+ |                            |<-- rbl_done -- ebers_replica (rwl, lv_mode) <--+
+ +----------------------------+ pre_n sae sa_iso we_en din_q[15:0]
+              |  ebers_control_driver
+              v
+   16 x ebers_column: 16 x ebers_bitcell on bl/blb, ebers_precharge,
+   ebers_write_driver, ebers_sense_amp (PMOS isolation, NAND output latch)
+              |
+          dout[15:0]
+```
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | Rising edge starts an access |
+| rst_n | in | Asynchronous reset, active low: controller idle, precharge on, `dout` forced to 0 |
+| ce | in | Access enable, sampled at the rising edge |
+| we | in | 1 writes, 0 reads, sampled at the rising edge |
+| addr[3:0] | in | Word address, sampled at the rising edge |
+| din[15:0] | in | Write data, sampled at the rising edge |
+| lv_mode | in | Static: 0 run mode, 1 low-voltage mode |
+| dout[15:0] | out | Read data, held through writes and idle cycles until the next read |
+| vdd, vss | supply | One supply for array, periphery and controller |
+
+| Clock and pin timing | Run mode | Low-voltage mode |
+|---|---|---|
+| Period, at least | 10 ns | 25 ns |
+| High time, at least | 5 ns | 12 ns |
+| Low time, at least | 4.5 ns | 10 ns |
+| Setup of ce, we, addr, din before the rising edge | 0.5 ns | 1 ns |
+| Hold of ce, we, addr, din after the rising edge | 1 ns | 1.5 ns |
+
+Inputs need hold time because the controller's flops see the clock through the macro's own clock
+buffer, and the data flops through a clock gate as well. At ss and -40 C the data flops' clock
+arrives 0.54 ns after the clock pin at 1.62 V and 0.80 ns after it at 1.45 V. The march and address testbenches drive each input to its value only from the setup time
+before its edge to the hold time after it, and to the inverse level outside that window, so a
+sample taken early or late reads wrong data.
+
+## Results
+
+Every figure below comes from the transistor schematics, with junction areas and estimated wire
+loads, and the controller as extracted standard cells. The column is not drawn yet, so no figure
+is from an extracted layout, although the access rows of the specification ask for one. The run
+that made each figure is named beside it: `signoff sim signoff/ebers.toml BENCH` at the corner and
+conditions given.
+
+| Figure | Limit | EBERS | Conditions | Run |
+|---|---|---|---|---|
+| Read access time, run mode | at most 5 ns | 4.08 ns | ss, 1.62 V, -40 C | read, `--corner ss --at vdd=1.62 --at temp=-40 --at lv_mode=0` |
+| Read access time, low-voltage mode | at most 12 ns | 6.21 ns | ss, 1.45 V, -40 C | read, `--corner ss --at vdd=1.45 --at temp=-40 --at lv_mode=1` |
+| Read access time, typical | | 2.52 ns | tt, 1.8 V, 27 C | read with one supply per block (below) |
+| Energy per read, controller included | at most 7 pJ | 6.5 pJ | tt, 1.8 V, 27 C | read with one supply per block (below) |
+| Standby leakage, clock stopped | at most 3 uA | 0.34 uA | ff, 1.98 V, 85 C | standby, `--corner ff --at vdd=1.98 --at temp=85` |
+| Read noise margin, weaker lobe | mean/sigma at least 6 | 337 mV without mismatch | tt, 1.45 V, -40 C | butterfly, `--corner tt --at vdd=1.45 --at temp=-40 --samples 0` |
+| Write margin | mean/sigma at least 6 | 562 mV without mismatch | tt, 1.45 V, -40 C | write_margin, same conditions |
+| March, checkerboard and inverse | 0 errors | 0 | tt, 1.8 V, run mode | march, `--corner tt --at lv_mode=0 --samples 0` |
+| March, low-voltage mode | 0 errors | 0 | ss, 1.45 V, -40 C | march, `--corner ss --at vdd=1.45 --at lv_mode=1 --samples 0` |
+| Address uniqueness | 0 errors | 0 | tt, 1.8 V | address, `--corner tt --at lv_mode=0 --samples 0` |
+| Sense amplifier offset sigma | at most 20 mV | 7.5 mV (tt), 7.3 mV (ss) | 30 samples | sense_offset, `--corner tt --samples 30` |
+| Controller cell area | at most 700 um2 | 617 um2 | tt Liberty | `make controller`, `build/ebers_ctrl.stat` |
+
+All runs are `signoff sim signoff/ebers.toml BENCH` with the options shown. The typical access
+time and the energy came from a copy of the read testbench whose macro had one supply source per
+block, so that the charge of each block could be read (controller 0.50 pC, control drivers
+0.49 pC, decoder 0.40 pC, replica 0.06 pC, clock buffer 0.08 pC and columns 2.08 pC per read);
+the committed read testbench measures the same energy from the single macro supply in CI. The
+mismatch statistics of the margin rows (200 samples at every corner) come from the CI run.
+
+The rows still open stand in `signoff/pending`, each with its reason and best figure.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Yosys,
+Magic, Tcl 8.6 with tcllib, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+```
+make test     # build, margin tool tests, then signoff run signoff/ebers.toml
+make sim      # the march at tt in run mode, with its figures
+```
+
+`make` synthesises the controller and writes its SPICE netlist into `build/`. `make stimulus`
+remakes the generated testbench sources in `benches/stimulus/` from `tools/stimulus.tcl`.
+
+| Path | Contents |
+|---|---|
+| `spice/` | Hand-written subcircuits, one block a file |
+| `rtl/ebers_ctrl.sv` | Controller |
+| `benches/` | ngspice testbenches; `benches/stimulus/` is generated |
+| `tools/snm.tcl` | Read noise margin from butterfly curves |
+| `tools/stimulus.tcl` | Pin stimulus and expected reads of the macro testbenches |
+| `tools/synth_ctrl.tcl`, `tools/ctrl_netlist.tcl` | Controller synthesis and its SPICE netlist |
+| `tests/` | Tests of the margin tool; inputs in `tests/cases/` |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review, design failures |
