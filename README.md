@@ -94,6 +94,11 @@ mismatch statistics of the margin rows (200 samples at every corner) come from t
 
 The rows still open stand in `signoff/pending`, each with its reason and best figure.
 
+![Read butterfly of the bit cell](doc/plots/butterfly.png)
+
+The butterfly above is the butterfly testbench at tt, 1.45 V and -40 C without mismatch, plotted by
+`tools/plot_butterfly.gp` from the two curves the run left in its folder. Both lobes give 337 mV.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Yosys,
@@ -118,4 +123,4 @@ remakes the generated testbench sources in `benches/stimulus/` from `tools/stimu
 | `tools/synth_ctrl.tcl`, `tools/ctrl_netlist.tcl` | Controller synthesis and its SPICE netlist |
 | `tests/` | Tests of the margin tool; inputs in `tests/cases/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design failures |
+| `doc/` | Design review, design failures, plots |
