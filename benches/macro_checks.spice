@@ -2,8 +2,6 @@
 * isolation, unselected wordline peak and bit-line restore at each edge
 
 .control
-set bl = ".bl"
-set blb = ".blb"
 let supply = v(probe_vdd)[0]
 let half = supply / 2
 let start = v(probe_t0)[0]

@@ -34,6 +34,23 @@ with their extracted layout.
           dout[15:0]
 ```
 
+## Operation
+
+Between accesses the bit lines and the replica bit line are precharged and every wordline is low.
+At the rising edge the controller registers the inputs and flips a start toggle. The toggle,
+compared with a copy taken at the falling edge, opens `wl_en` for the clock-high phase, and the
+decoder delays `wl_en` through six gates against four on the address path, so only the new row
+can rise. A seventeenth dummy row drives `rwl` across the array to the replica column, whose two
+pulling cells discharge the replica bit line. When it trips the detector, `rbl_done` rises. In a
+read the controller then raises `sae` and drops `wl_en`, the sense amplifiers isolate themselves,
+resolve and set their output latches. In a write `sa_iso` isolates the sense amplifiers first,
+`we_en` follows through a gate, and the wordline stays up until the falling edge. Precharge
+returns only once `rwl` has fallen and the write drivers have let go. In low-voltage mode
+`lv_mode` switches a second replica line onto the replica bit line, which stretches `sae`.
+
+A 16-cell bit line swings fully within a nanosecond, so the split at sense enable is the whole
+supply at every corner run so far. The design holds only a floor of 120 mV.
+
 ## Ports
 
 | Pin | Direction | Function |
@@ -74,8 +91,8 @@ conditions given.
 |---|---|---|---|---|
 | Read access time, run mode | at most 5 ns | 4.08 ns | ss, 1.62 V, -40 C | read, `--corner ss --at vdd=1.62 --at temp=-40 --at lv_mode=0` |
 | Read access time, low-voltage mode | at most 12 ns | 6.21 ns | ss, 1.45 V, -40 C | read, `--corner ss --at vdd=1.45 --at temp=-40 --at lv_mode=1` |
-| Read access time, typical | | 2.52 ns | tt, 1.8 V, 27 C | read with one supply per block (below) |
-| Energy per read, controller included | at most 7 pJ | 6.5 pJ | tt, 1.8 V, 27 C | read with one supply per block (below) |
+| Read access time, typical | | 2.52 ns | tt, 1.8 V, 27 C | read, `--corner tt --at vdd=1.8 --at temp=27 --at lv_mode=0` |
+| Energy per read, controller included | at most 7 pJ | 6.52 pJ | tt, 1.8 V, 27 C | read, same run |
 | Standby leakage, clock stopped | at most 3 uA | 0.34 uA | ff, 1.98 V, 85 C | standby, `--corner ff --at vdd=1.98 --at temp=85` |
 | Read noise margin, weaker lobe | mean/sigma at least 6 | 337 mV without mismatch | tt, 1.45 V, -40 C | butterfly, `--corner tt --at vdd=1.45 --at temp=-40 --samples 0` |
 | Write margin | mean/sigma at least 6 | 562 mV without mismatch | tt, 1.45 V, -40 C | write_margin, same conditions |
@@ -85,12 +102,11 @@ conditions given.
 | Sense amplifier offset sigma | at most 20 mV | 7.5 mV (tt), 7.3 mV (ss) | 30 samples | sense_offset, `--corner tt --samples 30` |
 | Controller cell area | at most 700 um2 | 617 um2 | tt Liberty | `make controller`, `build/ebers_ctrl.stat` |
 
-All runs are `signoff sim signoff/ebers.toml BENCH` with the options shown. The typical access
-time and the energy came from a copy of the read testbench whose macro had one supply source per
-block, so that the charge of each block could be read (controller 0.50 pC, control drivers
-0.49 pC, decoder 0.40 pC, replica 0.06 pC, clock buffer 0.08 pC and columns 2.08 pC per read);
-the committed read testbench measures the same energy from the single macro supply in CI. The
-mismatch statistics of the margin rows (200 samples at every corner) come from the CI run.
+All runs are `signoff sim signoff/ebers.toml BENCH` with the options shown and `--samples 0`.
+A copy of the read testbench whose macro had one supply source per block split the charge of a
+read at tt and 1.8 V as follows: columns 2.08 pC, controller 0.50 pC, control drivers 0.49 pC,
+decoder 0.40 pC, clock buffer 0.08 pC and replica 0.06 pC. The mismatch statistics of the margin
+rows (200 samples at every corner) come from the CI run.
 
 The rows still open stand in `signoff/pending`, each with its reason and best figure.
 
