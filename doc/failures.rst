@@ -21,10 +21,10 @@ Whole-macro runs far over their CPU cap
 The first run-mode march at tt took 13 CPU-minutes against a 4 minute cap, and one run held
 3 GB. Each kit transistor is a subcircuit that carries its own copy of 48 binned models, so
 setting up about 4,000 devices costs some 45 s and the memory, and the transient then costs
-about 10 ms for each Newton iteration. Device bypass and a 200 ps step limit in the functional
-testbenches (march, address, standby) cut the transient by about a third. The read testbench,
-which takes times, keeps a 50 ps limit. CI runs signoff on 6 cores so that six such runs fit in
-memory.
+about 10 ms for each Newton iteration. Device bypass and a step limit of a fiftieth of the period in the
+functional testbenches (march, address, standby) cut the transient by about a third. The read
+testbench, which takes times, keeps a 50 ps limit. CI runs signoff on 6 cores so that six such
+runs fit in memory. The runs stay over their caps (see the design review).
 
 Dummy wordline level with the real one
 --------------------------------------
@@ -33,3 +33,25 @@ With a dummy driver of the real row's size, ``rwl`` reached 50% only 11 ps after
 wordline at tt, 1.62 V and -40 C (read testbench), close enough that mismatch could turn it
 round and fire the replica early. The dummy driver is now 15% narrower, and ``rwl`` trails by
 14 ps on both edges at tt, 1.8 V.
+
+Energy per read over its limit
+------------------------------
+
+The read testbench at tt, 1.8 V and 27 C gave 7.63 pJ against the 7 pJ limit. A copy of the
+testbench with one supply per block showed the controller at 0.84 pC a read, most of it the clock
+of the 16 data flops, which load every cycle although only a write uses them, and the sense
+enable and precharge lines heavier than they need be. The data flops now sit behind a kit clock
+gate (``sky130_fd_sc_hd__dlclkp_4``) that opens only in write cycles, the isolation devices went
+from 1.5 to 1 um, the tail from 3 to 2.5 um, and the precharge, equalize and sense-node restore
+devices were made smaller. The read testbench now gives 6.52 pJ at the same point.
+
+Write data taken a cycle late at ss
+-----------------------------------
+
+The read testbench at ss, 1.62 V and -40 C read every bit of the far word inverted (48 errors,
+split -1.69 V). The first clock gate of the data flops was a latch and an ``and2_1`` that drove
+16 flop clocks, so the data clock reached the flops 0.74 ns after the clock pin, while the inputs
+were held only 0.5 ns. The data flops therefore took the next cycle's data. The kit clock gate
+brought that delay to 0.54 ns (0.80 ns at 1.45 V), and the hold time of the pins is now 1 ns in
+run mode and 1.5 ns in low-voltage mode, which the testbenches apply. The read at the same point
+then gave 0 errors and 4.08 ns.
