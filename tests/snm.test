@@ -247,10 +247,28 @@ test snm-2.14 {sweep running backwards} -body {
     refused [snm [case step.txt] [case backwards.txt]] {backwards\.txt: the forced node does not rise}
 } -result 1
 
-# wavy.txt weaves across the fall of step.txt, so the pair has two
-# metastable crossings and no single weaker lobe.
-test snm-2.15 {curves that cross more than three times} -body {
-    refused [snm [case step.txt] [case wavy.txt]] {cross from one lobe to the other 2 times}
-} -result 1
+# wavy.txt weaves across the fall of step.txt near the metastable point,
+# as mismatched soft read curves do at sf. The q = 1 lobe is the corner
+# bounded by qb = 0, q = 0.6 - qb / 5 and q + qb = 1, so a square from
+# (0.6, 0) reaches 0.2 V. The q = 0 lobe is only the pocket under qb = 1,
+# between B (q = 0.3 + 0.8 (1 - qb)) and A (q = 0.4 + (1 - qb) / 5); a
+# square of side s there needs 0.3 + 1.8 s <= 0.4, so s = 1/18 V.
+test snm-1.9 {weaving curves, the lobes either side of the weave} -body {
+    set result [snm [case step.txt] [case wavy.txt]]
+    list [near [figure $result rsnm_q0_mv] [expr {1000.0 / 18}]] \
+         [near [figure $result rsnm_q1_mv] 200.0] \
+         [near [figure $result rsnm_mv] [expr {1000.0 / 18}]] \
+         [regexp {cross 2 times} [lindex $result 2]]
+} -result {1 1 1 1}
+
+# weave.txt is step.txt mirrored, with a shallow run through the centre
+# that crosses A three times. The corner lobes keep their 400 mV, since
+# the bottom edge of the upper square still meets B at (0, 0.6) and the
+# left edge of the lower square meets A at (0.6, 0).
+test snm-1.10 {a weave at the centre leaves the corner lobes alone} -body {
+    set result [snm [case step.txt] [case weave.txt]]
+    list [near [figure $result rsnm_q0_mv] 400.0] \
+         [near [figure $result rsnm_q1_mv] 400.0]
+} -result {1 1}
 
 cleanupTests

@@ -200,9 +200,13 @@ foreach c [lsort -real -unique $diagonals] {
 
 # Metastable crossing
 # Along rising c the separation is positive in the q = 0 lobe and
-# negative in the q = 1 lobe, so the metastable point is the one place
-# where it turns from positive to negative. The stable points turn the
-# other way, and beyond them lie slivers that are not lobes.
+# negative in the q = 1 lobe, so the metastable point is where it turns
+# from positive to negative. The stable points turn the other way, and
+# beyond them lie slivers that are not lobes.
+# With mismatch the two soft read curves can weave across each other
+# near the metastable point, which gives several such turns. The q = 0
+# lobe then ends at the first and the q = 1 lobe starts at the last,
+# and the small pockets in between are part of neither.
 set crossings {}
 set last_sign 0
 set last_index -1
@@ -220,13 +224,14 @@ for {set index 0} {$index < [llength $separation]} {incr index} {
 }
 
 if {[llength $crossings] > 1} {
-    fail "the curves cross from one lobe to the other [llength $crossings] times, a butterfly has one metastable point"
+    puts stderr "snm: note: the curves cross [llength $crossings] times near the metastable point"
 }
 
 set lobe_q0 0.0
 set lobe_q1 0.0
-if {[llength $crossings] == 1} {
-    lassign [lindex $crossings 0] positive negative
+if {[llength $crossings] >= 1} {
+    set positive [lindex $crossings 0 0]
+    set negative [lindex $crossings end 1]
     for {set index $positive} {$index >= 0 && [lindex $separation $index] > 0} {incr index -1} {
         set lobe_q0 [expr {max($lobe_q0, [lindex $separation $index])}]
     }
