@@ -130,41 +130,66 @@ test or run named. "Runs" says whether that test runs in CI today.
 CPU time
 --------
 
-Single runs, each on one core while up to five others ran, timed from the start of its deck to the
-end of its log under ``signoff sim``:
+Times from the first whole sign-off run in a fresh clone (``bash .ci/run``, signoff on 6 cores),
+each run timed from the start of its deck to the end of its log:
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Cap
-     - Measured
-   * - march, tt, run mode, first settings (100 ps step limit)
+   * - Runs
+     - Cap a run
+     - Count
+     - Mean
+     - Longest
+   * - march, run mode
      - 4 min
-     - about 13 min
-   * - march, ss, 1.45 V, low-voltage mode (200 ps step limit)
+     - 11
+     - 11.1 min
+     - 13.7 min
+   * - march, low-voltage mode at 1.45 V
      - 6 min
-     - 12.7 min
-   * - address, tt, run mode (34 cycles)
-     - none
-     - 6.1 min
-   * - read, ss, 1.62 V, -40 C
+     - 10
+     - 12.8 min
+     - 14.6 min
+   * - read, run mode at 1.62 V and 1.8 V
      - 2 min
-     - 3.0 min
-   * - read, ss, 1.45 V, -40 C, low-voltage mode
+     - 11
+     - 2.7 min
+     - 3.1 min
+   * - read, low-voltage mode at 1.45 V
      - 2 min
-     - 4.9 min
-   * - standby, ff, 1.98 V, 85 C
+     - 10
+     - 5.3 min
+     - 5.8 min
+   * - standby
      - 3 min
-     - 3.8 min
-   * - butterfly, one sample
+     - 1
+     - 3.9 min
+     - 3.9 min
+   * - address
+     - none
+     - 1
+     - 5.5 min
+     - 5.5 min
+   * - butterfly, one sample, without the margin tool
      - 0.5 s
-     - 0.41 s
+     - 2,000
+     - 0.3 s
+     - 0.6 s
    * - write_margin, one sample
      - 0.5 s
-     - 0.46 s
+     - 2,000
+     - 0.3 s
+     - 0.5 s
+   * - sense_offset, one sample
+     - none
+     - 250
+     - 2.0 s
+     - 2.9 s
 
+The whole CI run took 64.7 minutes of wall time and 367 CPU-minutes, against the 30 minute aim.
 Every whole-macro run is over its cap. About 45 s of each goes into setting up the kit's
-transistors, each of which carries 48 binned models, and each run holds about 3 GB, so CI runs
-signoff on 6 cores. The step limit of the functional testbenches is now a fiftieth of the
-period. The whole CI run is timed in the CI log.
+transistors, each of which carries 48 binned models, and each run holds about 3 GB, so signoff
+runs on 6 cores to stay in memory. The first run-mode march at tt, with a 100 ps step limit, took
+about 13 minutes on its own. The step limit of the functional testbenches is
+now a fiftieth of the period.

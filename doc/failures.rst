@@ -55,3 +55,14 @@ were held only 0.5 ns. The data flops therefore took the next cycle's data. The 
 brought that delay to 0.54 ns (0.80 ns at 1.45 V), and the hold time of the pins is now 1 ns in
 run mode and 1.5 ns in low-voltage mode, which the testbenches apply. The read at the same point
 then gave 0 errors and 4.08 ns.
+
+Margin tool refused real butterflies
+------------------------------------
+
+In the first whole sign-off run, 34 of the 200 butterfly samples at sf, -40 C and 1.45 V gave no
+read margin, because the margin tool refused curves that cross more than once near the metastable
+point. At sf the two read curves run almost parallel through the centre, and mismatch makes them
+weave across each other there. The lobes at the stable points are unaffected. The tool now takes
+the q = 0 lobe up to the first such crossing and the q = 1 lobe from the last one, notes the weave,
+and has two more tests with hand-worked answers (a weave that leaves both 400 mV lobes alone, and
+one that leaves a 56 mV pocket and a 200 mV lobe).

@@ -83,30 +83,39 @@ sample taken early or late reads wrong data.
 
 Every figure below comes from the transistor schematics, with junction areas and estimated wire
 loads, and the controller as extracted standard cells. The column is not drawn yet, so no figure
-is from an extracted layout, although the access rows of the specification ask for one. The run
-that made each figure is named beside it: `signoff sim signoff/ebers.toml BENCH` at the corner and
-conditions given.
+is from an extracted layout, although the access rows of the specification ask for one.
+Figures marked "sign-off" come from the whole `signoff run signoff/ebers.toml` that `make test`
+runs, at the corner named (the worst of the corners and temperatures the row covers). The others
+come from single runs of `signoff sim signoff/ebers.toml BENCH` with the options shown and
+`--samples 0`.
 
-| Figure | Limit | EBERS | Conditions | Run |
+| Figure | Limit | EBERS | Worst case | Run |
 |---|---|---|---|---|
-| Read access time, run mode | at most 5 ns | 4.08 ns | ss, 1.62 V, -40 C | read, `--corner ss --at vdd=1.62 --at temp=-40 --at lv_mode=0` |
-| Read access time, low-voltage mode | at most 12 ns | 6.21 ns | ss, 1.45 V, -40 C | read, `--corner ss --at vdd=1.45 --at temp=-40 --at lv_mode=1` |
+| March errors, run mode, every corner, 2 mismatch samples | 0 | 0 | all | sign-off |
+| March errors, low-voltage mode at 1.45 V, every corner, 2 samples | 0 | 0 | all | sign-off |
+| Address uniqueness errors | 0 | 0 | tt | sign-off |
+| Read access time, run mode at 1.62 V | at most 5 ns | 4.08 ns | ss, -40 C | sign-off |
+| Read access time, low-voltage mode at 1.45 V | at most 12 ns | 6.21 ns | ss, -40 C | sign-off |
+| Read access time, stretch | at most 3 ns | 4.08 ns, unmet | ss, -40 C | sign-off |
 | Read access time, typical | | 2.52 ns | tt, 1.8 V, 27 C | read, `--corner tt --at vdd=1.8 --at temp=27 --at lv_mode=0` |
-| Energy per read, controller included | at most 7 pJ | 6.52 pJ | tt, 1.8 V, 27 C | read, same run |
-| Standby leakage, clock stopped | at most 3 uA | 0.34 uA | ff, 1.98 V, 85 C | standby, `--corner ff --at vdd=1.98 --at temp=85` |
-| Read noise margin, weaker lobe | mean/sigma at least 6 | 337 mV without mismatch | tt, 1.45 V, -40 C | butterfly, `--corner tt --at vdd=1.45 --at temp=-40 --samples 0` |
-| Write margin | mean/sigma at least 6 | 562 mV without mismatch | tt, 1.45 V, -40 C | write_margin, same conditions |
-| March, checkerboard and inverse | 0 errors | 0 | tt, 1.8 V, run mode | march, `--corner tt --at lv_mode=0 --samples 0` |
-| March, low-voltage mode | 0 errors | 0 | ss, 1.45 V, -40 C | march, `--corner ss --at vdd=1.45 --at lv_mode=1 --samples 0` |
-| Address uniqueness | 0 errors | 0 | tt, 1.8 V | address, `--corner tt --at lv_mode=0 --samples 0` |
-| Sense amplifier offset sigma | at most 20 mV | 7.5 mV (tt), 7.3 mV (ss) | 30 samples | sense_offset, `--corner tt --samples 30` |
-| Controller cell area | at most 700 um2 | 617 um2 | tt Liberty | `make controller`, `build/ebers_ctrl.stat` |
+| Energy per read, controller included | at most 7 pJ | 6.52 pJ | tt, 1.8 V, 27 C | sign-off |
+| Standby leakage, clock stopped | at most 3 uA | 0.34 uA | ff, 1.98 V, 85 C | sign-off |
+| Write margin, mean over sigma, 200 samples | at least 6 | 21.2 | fs, -40 C, 1.45 V | sign-off |
+| Read noise margin, mean over sigma, 200 samples | at least 6 | READ_MARGIN | READ_WORST | sign-off |
+| Read noise margin, no mismatch | | 337 mV | tt, 1.45 V, -40 C | butterfly, `--corner tt --at vdd=1.45 --at temp=-40` |
+| Bit-line split at sense enable | at least 120 mV | 1.45 V (full swing) | 1.45 V | sign-off |
+| Sense amplifier offset sigma, 50 samples | at most 20 mV | 7.8 mV | fs | sign-off |
+| Unselected wordline peak | at most 10% of VDD | 1.13% | ff | sign-off |
+| Bit-line shortfall at the edge after a write | at most 10 mV | 7.9 mV | ss, run mode | sign-off |
+| rbl_done at the edge after a write | at most 10% of VDD | 5.7% | ss, run mode | sign-off |
+| Dummy wordline behind the far wordline | at least 0 | 8 ps | sf, -40 C | sign-off |
+| Controller cell area | at most 700 um2 | 617 um2 | | `make controller`, `build/ebers_ctrl.stat` |
 
-All runs are `signoff sim signoff/ebers.toml BENCH` with the options shown and `--samples 0`.
-A copy of the read testbench whose macro had one supply source per block split the charge of a
-read at tt and 1.8 V as follows: columns 2.08 pC, controller 0.50 pC, control drivers 0.49 pC,
-decoder 0.40 pC, clock buffer 0.08 pC and replica 0.06 pC. The mismatch statistics of the margin
-rows (200 samples at every corner) come from the CI run.
+The restore at the minimum low time and the lag of the dummy wordline pass with little margin,
+and both come from the slow corners. A copy of the read testbench whose macro had one supply
+source per block split the charge of a read at tt and 1.8 V as follows: columns 2.08 pC,
+controller 0.50 pC, control drivers 0.49 pC, decoder 0.40 pC, clock buffer 0.08 pC and replica
+0.06 pC.
 
 The rows still open stand in `signoff/pending`, each with its reason and best figure.
 
