@@ -108,6 +108,30 @@ foreach far 1 3
   end
 end
 
+* dout must hold the far word through the writes and the idle cycle that follow each read of it
+let hold = 0
+foreach far 1 3
+  let from_time = start + (read_cycles[$far] + 0.95) * period
+  let to_time = start + (read_cycles[$far] + 3) * period + 1n
+  if to_time gt time[length(time) - 1]
+    let to_time = time[length(time) - 1]
+  end
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran held find v(dout$bit) at=$&from_time
+    meas tran highest max v(dout$bit) from=$&from_time to=$&to_time
+    meas tran lowest min v(dout$bit) from=$&from_time to=$&to_time
+    let move = highest - held
+    if move gt hold
+      let hold = move
+    end
+    let move = held - lowest
+    if move gt hold
+      let hold = move
+    end
+  end
+end
+
+let dout_hold_pct = hold / supply * 100
 let access_ns = access * 1e9
 let energy_pj = energy * 1e12
 let clock_stage_ns = clock_stage * 1e9
@@ -125,6 +149,7 @@ echo "replica_ns = $&replica_ns"
 echo "sense_enable_stage_ns = $&sense_enable_stage_ns"
 echo "output_stage_ns = $&output_stage_ns"
 echo "replica_lag_ns = $&replica_lag_ns"
+echo "dout_hold_pct = $&dout_hold_pct"
 .endc
 
 .end

@@ -58,8 +58,11 @@ test or run named. "Runs" says whether that test runs in CI today.
      - Breaks the ``dout`` hold
      - ``sae = rbl_done & read_q``, ``we_en`` is gated after ``sa_iso``, ``sa_iso`` falls at
        the next edge after precharge.
-     - The read A, write B, idle, read A sequence and the Icarus assertion are not built yet.
-     - No
+     - read holds the far word on ``dout`` through the two writes of inverse data and the idle
+       cycle after each read of it and prints ``dout_hold_pct`` (rows ``dout_hold_run``,
+       ``dout_hold_lv``, ``dout_hold_fast`` at ff, 1.98 V, 85 C, at most 10%). The Icarus assertion
+       that ``sae`` never rises in a write is not built yet.
+     - Partly
    * - DR6
      - Unreset latches give unknown ``dout`` and can rest metastable in a noiseless transient.
      - Blocks the reset test
