@@ -109,7 +109,7 @@ come from single runs of `signoff sim signoff/ebers.toml BENCH` with the options
 | Bit-line shortfall at the edge after a write | at most 10 mV | 7.9 mV | ss, run mode | sign-off |
 | rbl_done at the edge after a write | at most 10% of VDD | 5.7% | ss, run mode | sign-off |
 | Dummy wordline behind the far wordline | at least 0 | 8 ps | sf, -40 C | sign-off |
-| dout move through the writes and idle cycle after a read | at most 10% of VDD | 0.001% (tt, 1.8 V), 0.0006% (ss, 1.45 V, -40 C) | | read, the two runs named above and `--corner ss --at vdd=1.45 --at temp=-40 --at lv_mode=1` |
+| dout move through the writes and idle cycle after a read | at most 10% of VDD | 0.001% (tt, 1.8 V), 0.0006% (ss, 1.45 V, -40 C) | | read, `--corner tt --at vdd=1.8 --at temp=27 --at lv_mode=0` and `--corner ss --at vdd=1.45 --at temp=-40 --at lv_mode=1` |
 | Controller cell area | at most 700 um2 | 617 um2 | | `make controller`, `build/ebers_ctrl.stat` |
 
 The restore at the minimum low time and the lag of the dummy wordline pass with little margin,
