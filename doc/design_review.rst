@@ -190,7 +190,8 @@ each run timed from the start of its deck to the end of its log:
      - 2.0 s
      - 2.9 s
 
-The whole CI run took 64.7 minutes of wall time and 367 CPU-minutes, against the 30 minute aim.
+That whole CI run took 64.7 minutes of wall time and 367 CPU-minutes, and the next one, with the
+same testbenches, 57.2 minutes and 325 CPU-minutes, against the 30 minute aim.
 Every whole-macro run is over its cap. About 45 s of each goes into setting up the kit's
 transistors, each of which carries 48 binned models, and each run holds about 3 GB, so signoff
 runs on 6 cores to stay in memory. The first run-mode march at tt, with a 100 ps step limit, took

@@ -101,7 +101,8 @@ come from single runs of `signoff sim signoff/ebers.toml BENCH` with the options
 | Energy per read, controller included | at most 7 pJ | 6.52 pJ | tt, 1.8 V, 27 C | sign-off |
 | Standby leakage, clock stopped | at most 3 uA | 0.34 uA | ff, 1.98 V, 85 C | sign-off |
 | Write margin, mean over sigma, 200 samples | at least 6 | 21.2 | fs, -40 C, 1.45 V | sign-off |
-| Read noise margin, mean over sigma, 200 samples | at least 6 | READ_MARGIN | READ_WORST | sign-off |
+| Read noise margin, mean over sigma, 200 samples | at least 6 | 26.4 | sf, 85 C, 1.45 V | sign-off |
+| Read noise margin, mean over sigma, stretch | at least 7 | 26.4 | sf, 85 C, 1.45 V | sign-off |
 | Read noise margin, no mismatch | | 337 mV | tt, 1.45 V, -40 C | butterfly, `--corner tt --at vdd=1.45 --at temp=-40` |
 | Bit-line split at sense enable | at least 120 mV | 1.45 V (full swing) | 1.45 V | sign-off |
 | Sense amplifier offset sigma, 50 samples | at most 20 mV | 7.8 mV | fs | sign-off |
