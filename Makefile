@@ -1,8 +1,8 @@
 # EBERS build and checks
 
 SIGNOFF_CORES ?= 6
-PATTERNS := march address read standby
-STIMULUS := benches/stimulus/harness.spice $(foreach pattern,$(PATTERNS),benches/stimulus/$(pattern).spice)
+PATTERNS := march address read standby power_up
+STIMULUS := build/stimulus/harness.spice $(foreach pattern,$(PATTERNS),build/stimulus/$(pattern).spice)
 
 .PHONY: all controller stimulus sim test signoff clean
 
@@ -16,10 +16,15 @@ build/ebers_ctrl.json: rtl/ebers_ctrl.sv tools/synth_ctrl.tcl
 build/ebers_ctrl.spice: build/ebers_ctrl.json tools/ctrl_netlist.tcl
 	tclsh tools/ctrl_netlist.tcl build/ebers_ctrl.json build/ebers_ctrl.spice
 
-# The stimulus files are committed; this remakes them from their generator.
-stimulus: tools/stimulus.tcl
-	tclsh tools/stimulus.tcl harness benches/stimulus
-	for pattern in $(PATTERNS); do tclsh tools/stimulus.tcl $$pattern benches/stimulus || exit 1; done
+stimulus: $(STIMULUS)
+
+build/stimulus/harness.spice: tools/stimulus.tcl
+	mkdir -p build/stimulus
+	tclsh tools/stimulus.tcl harness build/stimulus
+
+build/stimulus/%.spice: tools/stimulus.tcl
+	mkdir -p build/stimulus
+	tclsh tools/stimulus.tcl $* build/stimulus
 
 sim: all
 	signoff sim signoff/ebers.toml march --corner tt --samples 0 --at lv_mode=0
@@ -33,3 +38,7 @@ signoff: all
 
 clean:
 	rm -rf build
+
+.PHONY: sizing-sweep
+sizing-sweep:
+	tclsh tools/sizing_sweep.tcl

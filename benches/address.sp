@@ -8,8 +8,8 @@ EBERS address: one bit set in each word, so aliased rows or swapped outputs read
 .param tr  = 0.1n
 .param t0  = 5n
 
-.include benches/stimulus/harness.spice
-.include benches/stimulus/address.spice
+.include build/stimulus/harness.spice
+.include build/stimulus/address.spice
 
 * Bypass skips the model evaluation of devices whose bias has not moved, and
 * the step limit of a fiftieth of the period (200 ps in run mode) leaves the
@@ -24,7 +24,7 @@ EBERS address: one bit set in each word, so aliased rows or swapped outputs read
 run
 .endc
 
-.include benches/stimulus/address_expected.spice
+.include build/stimulus/address_expected.spice
 .include benches/macro_checks.spice
 
 .end

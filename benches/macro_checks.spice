@@ -1,5 +1,4 @@
-* Checks shared by the macro march testbenches: read errors, split at
-* isolation, unselected wordline peak and bit-line restore at each edge
+* Checks shared by the macro march testbenches
 
 .control
 let supply = v(probe_vdd)[0]
@@ -23,25 +22,39 @@ while n < length(read_cycles)
   let n = n + 1
 end
 
-* bit-line split as sae crosses half supply, signed so a wrong split is negative
+* split at the latch inputs, signed so a wrong split is negative
+* Taken as sae crosses a fifth of the supply, before the tail conducts much,
+* and again as sae reaches 80%, where the isolation has closed.
 let split = supply
+let split_close = supply
+let sense_level = 0.2 * supply
+let close_level = 0.8 * supply
 let n = 0
 while n < length(read_cycles)
   let edge = start + read_cycles[n] * period
   let sense = -1
-  meas tran sense when v(xmacro.sae)=$&half rise=1 td=$&edge
+  let close = -1
+  meas tran sense when v(xmacro.sae)=$&sense_level rise=1 td=$&edge
+  meas tran close when v(xmacro.sae)=$&close_level rise=1 td=$&edge
   if sense lt edge
     let split = -supply
+    let split_close = -supply
   else
     let rest = read_data[n]
     foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let expect = rest % 2
       let rest = (rest - expect) / 2
-      meas tran line find v(xmacro.xcolumn$column$bl) at=$&sense
-      meas tran line_b find v(xmacro.xcolumn$column$blb) at=$&sense
-      let difference = (2 * expect - 1) * (line - line_b)
+      meas tran node find v(xmacro.xcolumn$column$sn) at=$&sense
+      meas tran node_b find v(xmacro.xcolumn$column$snb) at=$&sense
+      let difference = (2 * expect - 1) * (node - node_b)
       if difference lt split
         let split = difference
+      end
+      meas tran node find v(xmacro.xcolumn$column$sn) at=$&close
+      meas tran node_b find v(xmacro.xcolumn$column$snb) at=$&close
+      let difference = (2 * expect - 1) * (node - node_b)
+      if difference lt split_close
+        let split_close = difference
       end
     end
   end
@@ -94,11 +107,13 @@ while n < length(write_cycles)
 end
 
 let split_mv = split * 1000
+let split_close_mv = split_close * 1000
 let wordline_peak_pct = wordline_peak / supply * 100
 let restore_mv = restore * 1000
 let rbl_done_at_edge_pct = done_at_edge / supply * 100
 echo "errors = $&errors"
 echo "split_mv = $&split_mv"
+echo "split_close_mv = $&split_close_mv"
 echo "wordline_peak_pct = $&wordline_peak_pct"
 echo "restore_mv = $&restore_mv"
 echo "rbl_done_at_edge_pct = $&rbl_done_at_edge_pct"

@@ -9,8 +9,8 @@ EBERS march: checkerboard and inverse written and read, whole macro
 .param tr  = 0.1n
 .param t0  = 5n
 
-.include benches/stimulus/harness.spice
-.include benches/stimulus/march.spice
+.include build/stimulus/harness.spice
+.include build/stimulus/march.spice
 
 * Bypass skips the model evaluation of devices whose bias has not moved, and
 * the step limit of a fiftieth of the period (200 ps in run mode) leaves the
@@ -25,7 +25,7 @@ EBERS march: checkerboard and inverse written and read, whole macro
 run
 .endc
 
-.include benches/stimulus/march_expected.spice
+.include build/stimulus/march_expected.spice
 .include benches/macro_checks.spice
 
 .end

@@ -1,4 +1,4 @@
-EBERS read: far word after its inverse neighbour, access time, energy and stage times
+EBERS read: far word after word 0 with inverse data, access time, energy and stage times
 
 * minimum period and minimum high time of each mode
 .param lv_mode = 0
@@ -9,8 +9,8 @@ EBERS read: far word after its inverse neighbour, access time, energy and stage 
 .param tr  = 0.1n
 .param t0  = 5n
 
-.include benches/stimulus/harness.spice
-.include benches/stimulus/read.spice
+.include build/stimulus/harness.spice
+.include build/stimulus/read.spice
 
 * Bypass skips the model evaluation of devices whose bias has not moved,
 * about a third faster on the idle half of each cycle.
@@ -24,7 +24,7 @@ save v(xmacro.wl_en) v(xmacro.rwl) i(vmacro)
 run
 .endc
 
-.include benches/stimulus/read_expected.spice
+.include build/stimulus/read_expected.spice
 .include benches/macro_checks.spice
 
 .control
@@ -37,6 +37,7 @@ let replica_stage = 0
 let enable_stage = 0
 let output_stage = 0
 let replica_lag = 1
+let replica_to_sense = 0
 let bits_switched = 16
 foreach far 1 3
   let edge = start + read_cycles[$far] * period
@@ -93,6 +94,10 @@ foreach far 1 3
   if stage gt enable_stage
     let enable_stage = stage
   end
+  let stage = sense_time - dummy_time
+  if stage gt replica_to_sense
+    let replica_to_sense = stage
+  end
   let stage = latest - sense_time
   if stage gt output_stage
     let output_stage = stage
@@ -106,6 +111,29 @@ foreach far 1 3
   if stage lt replica_lag
     let replica_lag = stage
   end
+end
+
+* lowest level of the falling bit line in each read, least swing of 16 columns
+let read_index = 0
+while read_index < length(read_cycles)
+  let from_time = start + read_cycles[read_index] * period
+  let to_time = from_time + period
+  let bitline_low = -supply
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran line_low min v(xmacro.xcolumn$column$bl) from=$&from_time to=$&to_time
+    meas tran line_b_low min v(xmacro.xcolumn$column$blb) from=$&from_time to=$&to_time
+    let column_low = line_low
+    if line_b_low lt column_low
+      let column_low = line_b_low
+    end
+    if column_low gt bitline_low
+      let bitline_low = column_low
+    end
+  end
+  let bitline_low_mv = bitline_low * 1000
+  let read_number = read_index + 1
+  echo "bitline_low_read{$&read_number}_mv = $&bitline_low_mv"
+  let read_index = read_index + 1
 end
 
 * dout must hold the far word through the writes and the idle cycle that follow each read of it
@@ -140,6 +168,7 @@ let replica_ns = replica_stage * 1e9
 let sense_enable_stage_ns = enable_stage * 1e9
 let output_stage_ns = output_stage * 1e9
 let replica_lag_ns = replica_lag * 1e9
+let replica_to_sense_ns = replica_to_sense * 1e9
 echo "access_ns = $&access_ns"
 echo "energy_pj = $&energy_pj"
 echo "bits_switched = $&bits_switched"
@@ -149,6 +178,7 @@ echo "replica_ns = $&replica_ns"
 echo "sense_enable_stage_ns = $&sense_enable_stage_ns"
 echo "output_stage_ns = $&output_stage_ns"
 echo "replica_lag_ns = $&replica_lag_ns"
+echo "replica_to_sense_ns = $&replica_to_sense_ns"
 echo "dout_hold_pct = $&dout_hold_pct"
 .endc
 

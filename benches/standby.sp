@@ -10,8 +10,8 @@ EBERS standby: checkerboard held with the clock stopped low
 .param settle = 100n
 .param window = 50n
 
-.include benches/stimulus/harness.spice
-.include benches/stimulus/standby.spice
+.include build/stimulus/harness.spice
+.include build/stimulus/standby.spice
 
 * Bypass skips the model evaluation of devices whose bias has not moved, and
 * the step limit of a fiftieth of the period (200 ps in run mode) leaves the

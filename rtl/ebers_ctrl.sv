@@ -1,8 +1,9 @@
 // The controller registers address and data on every rising clock edge and times one access
 // in each enabled cycle. An access flips a start toggle, and its difference to a falling-edge
 // copy opens a window for the clock-high phase. A read closes the wordline once the replica bit
-// line has fired and then enables the sense amplifiers, while a write keeps it open for the
-// whole window. Precharge stays off until the dummy wordline has fallen again.
+// line has fired, while a write keeps it open for the whole window. The sense enable itself is
+// rbl_done gated by read_q in the column control driver. Precharge stays off until the dummy
+// wordline has fallen again.
 module ebers_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,12 +17,11 @@ module ebers_ctrl (
     output logic [15:0] din_q,
     output logic        wl_en,
     output logic        pre_n,
-    output logic        sae,
+    output logic        read_q,
     output logic        sa_iso,
     output logic        we_en
 );
 
-  logic read_q;
   logic write_q;
   logic start_t;
   logic stop_t;
@@ -83,7 +83,6 @@ module ebers_ctrl (
   assign window  = start_t ^ stop_t;
   assign pending = start_t ^ done_t;
   assign wl_en   = window & (write_q | pending);
-  assign sae     = rbl_done & read_q;
   assign sa_iso  = write_q;
   assign we_en   = write_q & (wl_en | rwl);
 

@@ -50,7 +50,7 @@ xenable4 enable3 enable4 vdd vss ebers_inv
 xenable5 enable4 enable5 vdd vss ebers_inv wn=0.84 wp=1.68
 * drives 17 row NAND3 inputs
 xenable6 enable5 enable  vdd vss ebers_inv wn=2.0 wp=4.0
-cwire_enable enable vss 6f
+cwire_enable enable vss 11f
 
 * rows
 * row NAND3 then driver, 2/4 um for about 55 fF of wordline
@@ -111,6 +111,6 @@ xload13 rwl vss ebers_decoder_load
 xload14 rwl vss ebers_decoder_load
 xload15 rwl vss ebers_decoder_load
 * full array width, as a real wordline
-cwire_rwl rwl vss 6f
+cwire_rwl rwl vss 11f
 
 .ends ebers_decoder

@@ -12,9 +12,9 @@ xcontrol clock rst_n ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 rwl rbl_done
 + addr_q0 addr_q1 addr_q2 addr_q3
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15
-+ wl_en pre_n_control sae_control sa_iso_control we_en_control vdd vss ebers_ctrl
++ wl_en pre_n_control read_q sa_iso_control we_en_control vdd vss ebers_ctrl
 
-xdriver pre_n_control sae_control sa_iso_control we_en_control pre_n sae sa_iso we_en vdd vss ebers_control_driver
+xdriver pre_n_control read_q rbl_done sa_iso_control we_en_control pre_n sae sa_iso we_en vdd vss ebers_control_driver
 
 xdecoder addr_q0 addr_q1 addr_q2 addr_q3 wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss ebers_decoder
@@ -56,45 +56,48 @@ xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n din_q15 we_en sae sa_iso rst_n dout15 vdd vss ebers_column
 
 * wire loads until the array is drawn
-* wordlines and column controls cross 16 columns, about 60 um of met1
-cwire_wl0 wl0 vss 6f
-cwire_wl1 wl1 vss 6f
-cwire_wl2 wl2 vss 6f
-cwire_wl3 wl3 vss 6f
-cwire_wl4 wl4 vss 6f
-cwire_wl5 wl5 vss 6f
-cwire_wl6 wl6 vss 6f
-cwire_wl7 wl7 vss 6f
-cwire_wl8 wl8 vss 6f
-cwire_wl9 wl9 vss 6f
-cwire_wl10 wl10 vss 6f
-cwire_wl11 wl11 vss 6f
-cwire_wl12 wl12 vss 6f
-cwire_wl13 wl13 vss 6f
-cwire_wl14 wl14 vss 6f
-cwire_wl15 wl15 vss 6f
-cwire_pre_n  pre_n  vss 7f
-cwire_sae    sae    vss 7f
-cwire_sa_iso sa_iso vss 7f
-cwire_we_en  we_en  vss 7f
-cwire_rst_n  rst_n  vss 7f
-cwire_clock  clock  vss 5f
-* din_q runs from the controller to each write driver
-cwire_din_q0 din_q0 vss 4f
-cwire_din_q1 din_q1 vss 4f
-cwire_din_q2 din_q2 vss 4f
-cwire_din_q3 din_q3 vss 4f
-cwire_din_q4 din_q4 vss 4f
-cwire_din_q5 din_q5 vss 4f
-cwire_din_q6 din_q6 vss 4f
-cwire_din_q7 din_q7 vss 4f
-cwire_din_q8 din_q8 vss 4f
-cwire_din_q9 din_q9 vss 4f
-cwire_din_q10 din_q10 vss 4f
-cwire_din_q11 din_q11 vss 4f
-cwire_din_q12 din_q12 vss 4f
-cwire_din_q13 din_q13 vss 4f
-cwire_din_q14 din_q14 vss 4f
-cwire_din_q15 din_q15 vss 4f
+* Wordlines and column controls cross 16 columns, about 60 um of met1 at
+* 0.19 fF/um, the kit's figure for a line between two neighbours.
+cwire_wl0 wl0 vss 11f
+cwire_wl1 wl1 vss 11f
+cwire_wl2 wl2 vss 11f
+cwire_wl3 wl3 vss 11f
+cwire_wl4 wl4 vss 11f
+cwire_wl5 wl5 vss 11f
+cwire_wl6 wl6 vss 11f
+cwire_wl7 wl7 vss 11f
+cwire_wl8 wl8 vss 11f
+cwire_wl9 wl9 vss 11f
+cwire_wl10 wl10 vss 11f
+cwire_wl11 wl11 vss 11f
+cwire_wl12 wl12 vss 11f
+cwire_wl13 wl13 vss 11f
+cwire_wl14 wl14 vss 11f
+cwire_wl15 wl15 vss 11f
+cwire_pre_n  pre_n  vss 12f
+cwire_sae    sae    vss 12f
+cwire_sa_iso sa_iso vss 12f
+cwire_we_en  we_en  vss 12f
+cwire_rst_n  rst_n  vss 12f
+cwire_clock  clock  vss 10f
+* rbl_done runs back from the replica at the far end
+cwire_rbl_done rbl_done vss 11f
+* din_q runs from the controller to each write driver, 40 um on average
+cwire_din_q0 din_q0 vss 8f
+cwire_din_q1 din_q1 vss 8f
+cwire_din_q2 din_q2 vss 8f
+cwire_din_q3 din_q3 vss 8f
+cwire_din_q4 din_q4 vss 8f
+cwire_din_q5 din_q5 vss 8f
+cwire_din_q6 din_q6 vss 8f
+cwire_din_q7 din_q7 vss 8f
+cwire_din_q8 din_q8 vss 8f
+cwire_din_q9 din_q9 vss 8f
+cwire_din_q10 din_q10 vss 8f
+cwire_din_q11 din_q11 vss 8f
+cwire_din_q12 din_q12 vss 8f
+cwire_din_q13 din_q13 vss 8f
+cwire_din_q14 din_q14 vss 8f
+cwire_din_q15 din_q15 vss 8f
 
 .ends ebers_macro

@@ -32,7 +32,7 @@ xidle12 rbl vss vdd vss ebers_replica_cell
 xidle13 rbl vss vdd vss ebers_replica_cell
 xidle14 rbl vss vdd vss ebers_replica_cell
 xidle15 rbl vss vdd vss ebers_replica_cell
-cwire_rbl rbl vss 6f
+cwire_rbl rbl vss 11f
 
 * low-voltage load, a second replica line switched on by lv_mode
 xlv_n lv_mode lv_mode_n vdd vss ebers_inv
@@ -55,7 +55,7 @@ xload12 rbl_lv vss vdd vss ebers_replica_cell
 xload13 rbl_lv vss vdd vss ebers_replica_cell
 xload14 rbl_lv vss vdd vss ebers_replica_cell
 xload15 rbl_lv vss vdd vss ebers_replica_cell
-cwire_rbl_lv rbl_lv vss 6f
+cwire_rbl_lv rbl_lv vss 11f
 
 * detector
 xdetect rbl detect_n vdd vss ebers_inv

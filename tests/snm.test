@@ -163,6 +163,23 @@ test snm-1.5 {a collapsed lobe gives 0} -body {
     list [figure $result rsnm_mv] [figure $result rsnm_q1_mv]
 } -result {0.000 0.000}
 
+# The same pair keeps its q = 0 lobe. At c = 0.05 curve B is at its
+# corner (0.2, 0.15) and curve A on its fall at q = (c + 1.45) / 3.5,
+# a side of 3/7 - 1/5 = 8/35 V.
+test snm-1.11 {a collapsed lobe leaves the other lobe's size} -body {
+    set result [snm [case sag.txt] [case early_sag.txt]]
+    list [near [figure $result rsnm_q0_mv] [expr {8000.0 / 35}]] \
+         [figure $result rsnm_q1_mv] [figure $result rsnm_mv]
+} -result {1 0.000 0.000}
+
+# Mirrored, the q = 1 lobe survives with the same size.
+test snm-1.12 {a collapsed lobe, mirrored} -body {
+    set result [snm [case early_sag.txt] [case sag.txt]]
+    list [figure $result rsnm_q0_mv] \
+         [near [figure $result rsnm_q1_mv] [expr {8000.0 / 35}]] \
+         [figure $result rsnm_mv]
+} -result {0.000 1 0.000}
+
 test snm-1.6 {dense two-vector wrdata files in SIGNOFF_DIR} -setup {
     set run_dir [makeDirectory run]
     write_dense [case step.txt] [file join $run_dir butterfly_q.txt]

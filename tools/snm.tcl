@@ -239,7 +239,38 @@ if {[llength $crossings] >= 1} {
         set lobe_q1 [expr {max($lobe_q1, -[lindex $separation $index])}]
     }
 } else {
+    # One lobe has collapsed, so the curves meet only at the surviving stable
+    # point, where the separation turns from negative to positive. A q = 0
+    # state lies at negative c and keeps the positive run after it. A q = 1
+    # state lies at positive c and keeps the negative run before it. The run
+    # on the far side is a sliver, not a lobe.
     puts "note: the curves never cross from one lobe to the other, so a lobe has collapsed"
+    set turns {}
+    set last_sign 0
+    for {set index 0} {$index < [llength $separation]} {incr index} {
+        set value [lindex $separation $index]
+        set sign [expr {$value > 0 ? 1 : ($value < 0 ? -1 : 0)}]
+        if {$sign == 0} {
+            continue
+        }
+        if {$last_sign == -1 && $sign == 1} {
+            lappend turns $index
+        }
+        set last_sign $sign
+    }
+    if {[llength $turns] == 1} {
+        set turn [lindex $turns 0]
+        set diagonal [lsort -real -unique $diagonals]
+        if {[lindex $diagonal $turn] < 0} {
+            for {set index $turn} {$index < [llength $separation]} {incr index} {
+                set lobe_q0 [expr {max($lobe_q0, [lindex $separation $index])}]
+            }
+        } else {
+            for {set index [expr {$turn - 1}]} {$index >= 0} {incr index -1} {
+                set lobe_q1 [expr {max($lobe_q1, -[lindex $separation $index])}]
+            }
+        }
+    }
 }
 
 puts [format "rsnm_q0_mv = %.3f" [expr {1000.0 * $lobe_q0}]]

@@ -39,12 +39,13 @@ proc pattern {name} {
             lappend cycles {idle 0 0}
         }
         read {
-            # far word 15 and its neighbour 14 hold inverse data, so each read of
-            # the far word switches all 16 outputs, once each way
+            # The far word 15 is read right after word 0, which differs in every
+            # address bit and holds the inverse data, so every address flop, both
+            # predecode pairs and all 16 outputs switch: the costliest legal read.
             foreach data {0x5555 0xaaaa} {
                 set inverse [expr {$data ^ 0xffff}]
-                lappend cycles [list write 15 $data] [list write 14 $inverse]
-                lappend cycles [list read 14 $inverse] [list read 15 $data]
+                lappend cycles [list write 15 $data] [list write 0 $inverse]
+                lappend cycles [list read 0 $inverse] [list read 15 $data]
             }
             lappend cycles {idle 0 0}
         }
@@ -52,6 +53,10 @@ proc pattern {name} {
             for {set word 0} {$word < 16} {incr word} {
                 lappend cycles [list write $word [checkerboard $word 0]]
             }
+        }
+        power_up {
+            # reset alone, then one idle cycle
+            lappend cycles {idle 0 0}
         }
         default {
             error "unknown pattern '$name'"
