@@ -5,18 +5,20 @@
 * two pull-downs together instead of skewing left against right.
 * Junctions are the drawn 0.29 um contacted diffusion, halved where two devices
 * share it, including the bit-line contact shared with the mirrored neighbour.
+* Sizes are the smallest that the sizing sweep (make sizing-sweep) found with 8 sigma
+* of read and write margin at 1.45 V at their worst corner and temperature.
 
 .subckt ebers_bitcell bl blb wl vdd vss
 
 * pull-down strip
-* 1.6 um sets a cell ratio of 2 against the pass gate, the strip widens here
-xpd_left  q  qb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.23 as=0.23 pd=1.89 ps=1.89
-xpd_right qb q  vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.23 as=0.23 pd=1.89 ps=1.89
+* 0.84 um, the strip widens here, a cell ratio of 1.8 against the pass gate
+xpd_left  q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13
+xpd_right qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13
 
 * pass gates, same strip
-* 0.8 um keeps threshold sigma near 25 mV
-xpg_left  bl  wl q  vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.12 as=0.12 pd=1.09 ps=1.09
-xpg_right blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.12 as=0.12 pd=1.09 ps=1.09
+* 0.46 um, the narrowest that writes at 8 sigma at fs, 85 C
+xpg_left  bl  wl q  vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.067 as=0.067 pd=0.75 ps=0.75
+xpg_right blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.067 as=0.067 pd=0.75 ps=0.75
 
 * pull-up strip, in the well
 * minimum width, weaker than the pass gate so the cell writes

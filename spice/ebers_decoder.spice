@@ -2,8 +2,8 @@
 
 * Pass-gate pair of one cell, as load on the dummy wordline
 .subckt ebers_decoder_load wl vss
-xpg_left  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.12 pd=2.18 ps=1.09
-xpg_right vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.12 pd=2.18 ps=1.09
+xpg_left  vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.133 as=0.067 pd=1.50 ps=0.75
+xpg_right vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.133 as=0.067 pd=1.50 ps=0.75
 .ends ebers_decoder_load
 
 .subckt ebers_decoder addr_q0 addr_q1 addr_q2 addr_q3 wl_en
@@ -53,7 +53,7 @@ xenable6 enable5 enable  vdd vss ebers_inv wn=2.0 wp=4.0
 cwire_enable enable vss 11f
 
 * rows
-* row NAND3 then driver, 2/4 um for about 55 fF of wordline
+* row NAND3 then driver, 1.2/2.4 um for about 30 fF of wordline
 xrow_nand0  low0 high0 enable row_n0  vdd vss ebers_nand3
 xrow_nand1  low1 high0 enable row_n1  vdd vss ebers_nand3
 xrow_nand2  low2 high0 enable row_n2  vdd vss ebers_nand3
@@ -70,28 +70,28 @@ xrow_nand12 low0 high3 enable row_n12 vdd vss ebers_nand3
 xrow_nand13 low1 high3 enable row_n13 vdd vss ebers_nand3
 xrow_nand14 low2 high3 enable row_n14 vdd vss ebers_nand3
 xrow_nand15 low3 high3 enable row_n15 vdd vss ebers_nand3
-xdriver0  row_n0  wl0  vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver1  row_n1  wl1  vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver2  row_n2  wl2  vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver3  row_n3  wl3  vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver4  row_n4  wl4  vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver5  row_n5  wl5  vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver6  row_n6  wl6  vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver7  row_n7  wl7  vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver8  row_n8  wl8  vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver9  row_n9  wl9  vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver10 row_n10 wl10 vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver11 row_n11 wl11 vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver12 row_n12 wl12 vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver13 row_n13 wl13 vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver14 row_n14 wl14 vdd vss ebers_inv wn=2.0 wp=4.0
-xdriver15 row_n15 wl15 vdd vss ebers_inv wn=2.0 wp=4.0
+xdriver0  row_n0  wl0  vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver1  row_n1  wl1  vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver2  row_n2  wl2  vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver3  row_n3  wl3  vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver4  row_n4  wl4  vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver5  row_n5  wl5  vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver6  row_n6  wl6  vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver7  row_n7  wl7  vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver8  row_n8  wl8  vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver9  row_n9  wl9  vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver10 row_n10 wl10 vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver11 row_n11 wl11 vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver12 row_n12 wl12 vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver13 row_n13 wl13 vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver14 row_n14 wl14 vdd vss ebers_inv wn=1.2 wp=2.4
+xdriver15 row_n15 wl15 vdd vss ebers_inv wn=1.2 wp=2.4
 
 * dummy row, inputs tied active
-* the driver is 15% weaker than a real row's, so rwl trails every wordline
+* the driver is 17% weaker than a real row's, so rwl trails every wordline
 * by some tens of ps and the replica can never fire or release early
 xrow_dummy vdd vdd enable row_dummy_n vdd vss ebers_nand3
-xdriver_dummy row_dummy_n rwl vdd vss ebers_inv wn=1.7 wp=3.4
+xdriver_dummy row_dummy_n rwl vdd vss ebers_inv wn=1.0 wp=2.0
 
 * dummy wordline load, the pass gates of 16 cells
 xload0  rwl vss ebers_decoder_load

@@ -3,8 +3,8 @@
 * One replica cell: the pass gate and pull-down of a real cell, the pull-down
 * held on so the cell reads 0 for good
 .subckt ebers_replica_cell rbl rwl vdd vss
-xpg rbl rwl zero vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.12 pd=2.18 ps=1.09
-xpd zero vdd vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xpg rbl rwl zero vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.133 as=0.067 pd=1.50 ps=0.75
+xpd zero vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13
 .ends ebers_replica_cell
 
 .subckt ebers_replica rwl pre_n lv_mode rbl_done vdd vss

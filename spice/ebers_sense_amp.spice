@@ -6,16 +6,16 @@
 
 * isolation, off while sensing (sae) or writing (sa_iso)
 * two in series so neither control needs a gate in front of it
-* 1 um passes a full-swing bit line well before sae and keeps the sae load small
-xiso_bl_sense   bl      sae    iso_bl  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.29
-xiso_bl_write   iso_bl  sa_iso sn      vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.15 as=0.29 pd=1.29 ps=2.58
-xiso_blb_sense  blb     sae    iso_blb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.29
-xiso_blb_write  iso_blb sa_iso snb     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.15 as=0.29 pd=1.29 ps=2.58
+* 0.55 um passes a full-swing bit line well before sae and keeps the sae load small
+xiso_bl_sense   bl      sae    iso_bl  vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.08 pd=1.68 ps=0.84
+xiso_bl_write   iso_bl  sa_iso sn      vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.08 as=0.16 pd=0.84 ps=1.68
+xiso_blb_sense  blb     sae    iso_blb vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.08 pd=1.68 ps=0.84
+xiso_blb_write  iso_blb sa_iso snb     vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.08 as=0.16 pd=0.84 ps=1.68
 
 * sense-node restore
 * gated by sae too, so it never fights the latch while precharge overlaps sensing
 * small, the sense nodes have the whole precharge phase to recover
-xrestore_en  pch   sae   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrestore_en  pch   sae   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrestore_sn  sn    pre_n pch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
 xrestore_snb snb   pre_n pch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
 xrestore_eq  sn    pre_n snb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -27,16 +27,16 @@ xlatch_n_snb snb sn  tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.3
 xlatch_p_sn  sn  snb vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_p_snb snb sn  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, the latch resolves 120 mV in about 70 ps at ss at this width
-xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.5 as=0.73 pd=4.0 ps=5.58
+* tail, 1.5 um keeps sae light, and dout still settles 0.6 ns after sae at ss
+xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.3 as=0.44 pd=2.6 ps=3.58
 
 * equal, small loads on both sense nodes
 xsense_sn  sn  sn_b  vdd vss ebers_inv wn=0.42 wp=0.42
 xsense_snb snb snb_b vdd vss ebers_inv wn=0.42 wp=0.42
 
-* set and reset, only while sae is high
-xset   sae snb_b set_n   vdd vss ebers_nand2 wn=0.84 wp=0.42
-xreset sae sn_b  reset_n vdd vss ebers_nand2 wn=0.84 wp=0.42
+* set and reset, only while sae is high, narrow since sae drives 32 of them
+xset   sae snb_b set_n   vdd vss ebers_nand2 wn=0.6 wp=0.42
+xreset sae sn_b  reset_n vdd vss ebers_nand2 wn=0.6 wp=0.42
 
 * output latch, rst_n forces dout to 0
 xlatch_q  set_n qb q            vdd vss ebers_nand2 wn=0.84 wp=0.42
