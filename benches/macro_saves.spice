@@ -3,8 +3,9 @@
 .control
 set bl = ".bl"
 set blb = ".blb"
-set sn = ".xsense.sn"
-set snb = ".xsense.snb"
+* the column is its extracted netlist, flat, with inner nets named xsense_sn
+set sn = ".xsense_sn"
+set snb = ".xsense_snb"
 save v(clk) v(xmacro.sae) v(xmacro.rbl_done)
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

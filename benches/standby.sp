@@ -21,9 +21,10 @@ EBERS standby: checkerboard held with the clock stopped low
 .tran 50p {stop_time + settle + window} 0 {tp/50}
 
 .control
+* the column is its extracted netlist, flat, with inner nets named xcell0_q
 set cell = ".xcell"
-set q = ".q"
-set qb = ".qb"
+set q = "_q"
+set qb = "_qb"
 save i(vmacro) v(probe_vdd)
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -4,7 +4,8 @@
 * pull-ups on a second strip inside the well. A well or implant mask shift then moves the
 * two pull-downs together instead of skewing left against right.
 * Junctions are the drawn 0.29 um contacted diffusion, halved where two devices
-* share it, including the bit-line contact shared with the mirrored neighbour.
+* of the cell share it. The bit-line contact is the cell's own, since rows mirror
+* about the supply rails.
 * Sizes are the smallest that the sizing sweep (make sizing-sweep) found with 8 sigma
 * of read and write margin at 1.45 V at their worst corner and temperature.
 
@@ -17,8 +18,8 @@ xpd_right qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 
 
 * pass gates, same strip
 * 0.46 um, the narrowest that writes at 8 sigma at fs, 85 C
-xpg_left  bl  wl q  vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.067 as=0.067 pd=0.75 ps=0.75
-xpg_right blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.067 as=0.067 pd=0.75 ps=0.75
+xpg_left  bl  wl q  vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.133 as=0.067 pd=1.50 ps=0.75
+xpg_right blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.133 as=0.067 pd=1.50 ps=0.75
 
 * pull-up strip, in the well
 * minimum width, weaker than the pass gate so the cell writes

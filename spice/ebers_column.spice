@@ -26,8 +26,4 @@ xprecharge bl blb pre_n vdd ebers_precharge
 xwrite bl blb din we_en vdd vss ebers_write_driver
 xsense bl blb sae sa_iso pre_n rst_n dout vdd vss ebers_sense_amp
 
-* bit-line wire, 60 um of met1 at 0.19 fF/um until the column is drawn
-cwire_bl  bl  vss 11f
-cwire_blb blb vss 11f
-
 .ends ebers_column

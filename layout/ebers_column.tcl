@@ -1,0 +1,1170 @@
+# EBERS column layout for SKY130, drawn in Magic batch mode
+
+# Device sizes, um, after the schematic devices
+# bit cell
+set size(xpd_w) 0.84
+set size(xpd_l) 0.15
+set size(xpg_w) 0.46
+set size(xpg_l) 0.15
+set size(xpu_w) 0.42
+set size(xpu_l) 0.18
+
+# precharge
+set size(xpre_w) 0.84
+set size(xpre_l) 0.15
+set size(xeq_w) 0.42
+set size(xeq_l) 0.15
+# write driver
+set size(xen_w) 1.2
+set size(xen_l) 0.15
+set size(xdat_w) 1.2
+set size(xdat_l) 0.15
+set size(xdin_n_wn) 0.42
+set size(xdin_n_wp) 0.84
+
+# sense amplifier
+set size(xiso_w) 0.55
+set size(xiso_l) 0.15
+set size(xrestore_en_w) 0.42
+set size(xrestore_en_l) 0.15
+set size(xrestore_sn_w) 0.42
+set size(xrestore_snb_w) 0.42
+set size(xrestore_l) 0.15
+set size(xrestore_eq_w) 0.42
+set size(xrestore_eq_l) 0.15
+set size(xlatch_n_w) 2.0
+set size(xlatch_n_l) 0.3
+set size(xlatch_p_w) 1.0
+set size(xlatch_p_l) 0.15
+set size(xtail_w) 1.5
+set size(xtail_l) 0.15
+set size(xsense_wn) 0.42
+set size(xsense_wp) 0.42
+set size(xset_wn) 0.6
+set size(xset_wp) 0.42
+set size(xreset_wn) 0.6
+set size(xreset_wp) 0.42
+set size(xlatch_q_wn) 0.84
+set size(xlatch_q_wp) 0.42
+set size(xlatch_qb_wn) 1.26
+set size(xlatch_qb_wp) 0.42
+set size(xdout_wn) 1.0
+set size(xdout_wp) 2.0
+
+# Gate length of every ebers_inv, ebers_nand2 and ebers_nand3
+set size(gate_nl) 0.15
+set size(gate_pl) 0.18
+
+set rows 16
+
+# Output
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out_dir [file join $root build layout]
+file mkdir $out_dir
+
+# Drawing helpers, coordinates in um on the 5 nm grid
+proc grid {value} {
+    format %.3fum [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# A square of SIZE around (x, y)
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make $index
+}
+
+# Periphery devices
+# Gates run vertically and a device's width runs up the column, so every block keeps
+# to the cell pitch. A strip is a row of diffusion given by its items, {c X} for a
+# contact column and {g X L} for a gate, at their centres.
+proc strip {type bottom width items} {
+    set first [lindex $items 0 1]
+    set last [lindex $items end 1]
+    rect [expr {$type eq "n" ? "ndiff" : "pdiff"}] [expr {$first - 0.145}] $bottom \
+        [expr {$last + 0.145}] [expr {$bottom + $width}]
+    foreach item $items {
+        lassign $item kind x length
+        if {$kind eq "c"} {
+            contacts [expr {$type eq "n" ? "ndc" : "pdc"}] $x $bottom [expr {$bottom + $width}]
+        } else {
+            rect poly [expr {$x - $length / 2}] [expr {$bottom - 0.13}] \
+                [expr {$x + $length / 2}] [expr {$bottom + $width + 0.13}]
+        }
+    }
+}
+
+# A column of diffusion contacts at X under one li1 strip, an odd number of them
+# 0.1 um inside the strip, so that one sits at the middle where a via may stack
+proc contacts {type x bottom top} {
+    set middle [expr {($bottom + $top) / 2}]
+    set reach [expr {max(0, ($top - $bottom) / 2 - 0.185)}]
+    set pairs [expr {int(floor($reach / 0.34 + 1e-6))}]
+    for {set index -$pairs} {$index <= $pairs} {incr index} {
+        square $type $x [expr {$middle + $index * 0.34}] 0.17
+    }
+    rect li [expr {$x - 0.085}] [expr {$middle - $pairs * 0.34 - 0.165}] \
+        [expr {$x + 0.085}] [expr {$middle + $pairs * 0.34 + 0.165}]
+}
+
+# Poly contact with its pad; li1 widens across (h) or along (v) the column
+proc poly_pad {x y {direction h}} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    square pc $x $y 0.17
+    if {$direction eq "h"} {
+        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    } else {
+        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    }
+}
+
+proc li_m1 {x y} {
+    square mcon $x $y 0.17
+    rect m1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}]
+}
+
+proc m1_m2 {x y} {
+    square via1 $x $y 0.26
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc li_m2 {x y} {
+    square mcon $x $y 0.17
+    m1_m2 $x $y
+}
+
+# Horizontal and vertical wires of width WIDE between two points on one line
+proc hwire {layer y x1 x2 {wide 0.26}} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $wide / 2}] [expr {max($x1, $x2)}] [expr {$y + $wide / 2}]
+}
+
+proc vwire {layer x y1 y2 {wide 0.17}} {
+    rect $layer [expr {$x - $wide / 2}] [expr {min($y1, $y2)}] [expr {$x + $wide / 2}] [expr {max($y1, $y2)}]
+}
+
+# Substrate and well taps with their li1 and met1
+proc tap {type x y} {
+    rect [expr {$type eq "p" ? "psd" : "nsd"}] [expr {$x - 0.205}] [expr {$y - 0.165}] \
+        [expr {$x + 0.205}] [expr {$y + 0.165}]
+    square [expr {$type eq "p" ? "psc" : "nsc"}] $x $y 0.17
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    square mcon $x $y 0.17
+}
+
+proc new_cell {name} {
+    load $name -quiet
+    select top cell
+    erase *
+    foreach instance [cellname list childinst $name] {
+        select cell $instance
+        delete
+    }
+}
+
+# Bit cell
+# One horizontal NMOS strip, bl | pass | q | pull-down | vss | pull-down | qb | pass | blb,
+# under a PMOS strip q | pull-up | vdd | pull-up | qb in the n-well. vss runs along the
+# bottom edge and vdd along the top edge, each with its tap, so a row mirrored about
+# either edge shares them. The cross-coupling is two li1 bars between the strips.
+proc draw_bitcell {} {
+    global size cell
+
+    set contact 0.17
+    set to_gate 0.06
+    set end 0.06
+    set pd_w $size(xpd_w)
+    set pd_l $size(xpd_l)
+    set pg_w $size(xpg_w)
+    set pg_l $size(xpg_l)
+    set pu_w $size(xpu_w)
+    set pu_l $size(xpu_l)
+    set gate_l [expr {max($pd_l, $pu_l)}]
+
+    # x, relative to the vss contact
+    set step [expr {$gate_l / 2 + $to_gate + $contact / 2}]
+    set gate_r $step
+    set node_r [expr {2 * $step}]
+
+    # The strip widens 0.26 um before the pull-down gate (poly.7), and the pass gate
+    # poly keeps 0.08 um from that step (poly.4).
+    set jog_r [expr {max($gate_r + $pd_l / 2 + 0.26, $node_r + $contact / 2 + 0.06)}]
+    set pass_r [expr {$jog_r + 0.08 + $pg_l / 2}]
+    set bit_r [expr {$pass_r + $pg_l / 2 + $to_gate + $contact / 2}]
+    set strip_r [expr {$bit_r + $contact / 2 + $end}]
+    set half [expr {$strip_r + 0.135}]
+    set width [expr {2 * $half}]
+    set xc $half
+
+    foreach side {-1 1} {
+        set x(gate,$side) [expr {$xc + $side * $gate_r}]
+        set x(node,$side) [expr {$xc + $side * $node_r}]
+        set x(jog,$side) [expr {$xc + $side * $jog_r}]
+        set x(pass,$side) [expr {$xc + $side * $pass_r}]
+        set x(bit,$side) [expr {$xc + $side * $bit_r}]
+    }
+    set strip_left [expr {$xc - $strip_r}]
+    set strip_right [expr {$xc + $strip_r}]
+
+    # y, from the shared vss edge
+    set wl_y 0.40
+    set n_bottom 0.68
+    set n_top [expr {$n_bottom + max($pd_w, $pg_w)}]
+    set bar(-1) [expr {$n_top + 0.28}]
+    set bar(1) [expr {$bar(-1) + 0.44}]
+    set p_bottom [expr {$bar(1) + 0.085 + 0.24}]
+    set p_top [expr {$p_bottom + $pu_w}]
+    set height [expr {$p_top + 0.435}]
+    set well_bottom [expr {$p_bottom - 0.2}]
+
+    # NMOS strip
+    rect ndiff $strip_left $n_bottom $x(jog,-1) [expr {$n_bottom + $pg_w}]
+    rect ndiff $x(jog,-1) $n_bottom $x(jog,1) [expr {$n_bottom + $pd_w}]
+    rect ndiff $x(jog,1) $n_bottom $strip_right [expr {$n_bottom + $pg_w}]
+
+    # PMOS strip and well
+    rect pdiff [expr {$x(node,-1) - $contact / 2 - $end}] $p_bottom \
+        [expr {$x(node,1) + $contact / 2 + $end}] $p_top
+    rect nwell 0 $well_bottom $width [expr {$height + 0.345}]
+
+    # Pass gates, with the wordline contact under the strip
+    foreach side {-1 1} {
+        set px $x(pass,$side)
+        rect poly [expr {$px - $pg_l / 2}] 0.235 [expr {$px + $pg_l / 2}] \
+            [expr {$n_bottom + $pg_w + 0.13}]
+        rect poly [expr {$px - 0.135}] 0.235 [expr {$px + 0.135}] 0.565
+        square pc $px $wl_y $contact
+        square mcon $px $wl_y $contact
+        rect li [expr {$px - 0.085}] 0.235 [expr {$px + 0.085}] 0.565
+    }
+
+    # Inverter gates, each shared by a pull-down and a pull-up, changing length under
+    # their contact pad
+    foreach side {-1 1} {
+        set gx $x(gate,$side)
+        set pad_y $bar([expr {-$side}])
+        rect poly [expr {$gx - $pd_l / 2}] [expr {$n_bottom - 0.13}] \
+            [expr {$gx + $pd_l / 2}] $pad_y
+        rect poly [expr {$gx - $pu_l / 2}] $pad_y \
+            [expr {$gx + $pu_l / 2}] [expr {$p_top + 0.13}]
+    }
+
+    # Cross-coupling: the q bar reaches the right gate low, the qb bar the left gate high
+    set n_contact_y [expr {$n_top - 0.145}]
+    set p_contact_y [expr {$p_bottom + $pu_w / 2}]
+    foreach side {-1 1} {
+        set nx $x(node,$side)
+        set gx $x(gate,[expr {-$side}])
+        set y $bar($side)
+        square ndc $nx $n_contact_y $contact
+        square pdc $nx $p_contact_y $contact
+        # The run between the strips steps 0.12 um outwards to clear the far bar's pad.
+        set outer [expr {$nx + $side * 0.205}]
+        set inner [expr {$nx + $side * 0.035}]
+        set back [expr {$nx - $side * 0.165}]
+        rect li [expr {min($outer, $back)}] [expr {$n_contact_y - 0.085}] \
+            [expr {max($outer, $back)}] [expr {$n_contact_y + 0.085}]
+        rect li [expr {$nx - 0.085}] [expr {$p_contact_y - 0.165}] \
+            [expr {$nx + 0.085}] [expr {$p_contact_y + 0.165}]
+        rect li [expr {min($outer, $inner)}] $n_contact_y [expr {max($outer, $inner)}] $p_contact_y
+        rect li [expr {min($outer, $gx - $side * 0.085)}] [expr {$y - 0.085}] \
+            [expr {max($outer, $gx - $side * 0.085)}] [expr {$y + 0.085}]
+        rect poly [expr {$gx - 0.135}] [expr {$y - 0.165}] [expr {$gx + 0.135}] [expr {$y + 0.165}]
+        square pc $gx $y $contact
+        rect li [expr {$gx - 0.085}] [expr {$y - 0.165}] [expr {$gx + 0.085}] [expr {$y + 0.165}]
+    }
+
+    # vss contact and substrate tap on the bottom edge
+    set vss_y [expr {$n_bottom + 0.145}]
+    square ndc $xc $vss_y $contact
+    rect li [expr {$xc - 0.085}] -0.085 [expr {$xc + 0.085}] [expr {$vss_y + 0.165}]
+    rect psd [expr {$xc - 0.205}] -0.165 [expr {$xc + 0.205}] 0.165
+    square psc $xc 0 $contact
+    square mcon $xc 0 $contact
+    rect li [expr {$xc - 0.165}] -0.085 [expr {$xc + 0.165}] 0.085
+
+    # vdd contact and well tap on the top edge
+    square pdc $xc $p_contact_y $contact
+    rect li [expr {$xc - 0.085}] [expr {$p_contact_y - 0.165}] [expr {$xc + 0.085}] [expr {$height + 0.085}]
+    rect nsd [expr {$xc - 0.205}] [expr {$height - 0.165}] [expr {$xc + 0.205}] [expr {$height + 0.165}]
+    square nsc $xc $height $contact
+    square mcon $xc $height $contact
+    rect li [expr {$xc - 0.165}] [expr {$height - 0.085}] [expr {$xc + 0.165}] [expr {$height + 0.085}]
+
+    # Bit-line contacts up to met2
+    set bit_y [expr {$n_bottom + $pg_w / 2}]
+    foreach side {-1 1} {
+        set bx $x(bit,$side)
+        square ndc $bx $bit_y $contact
+        square mcon $bx $bit_y $contact
+        rect li [expr {$bx - 0.165}] [expr {$bit_y - 0.085}] [expr {$bx + 0.165}] [expr {$bit_y + 0.085}]
+        rect m1 [expr {$bx - 0.13}] [expr {$bit_y - 0.16}] [expr {$bx + 0.13}] [expr {$bit_y + 0.16}]
+        square via1 $bx $bit_y 0.26
+        rect m2 [expr {$bx - 0.13}] 0 [expr {$bx + 0.13}] $height
+    }
+
+    # Rails and wordline
+    rect m1 0 -0.13 $width 0.13
+    rect m1 0 [expr {$height - 0.13}] $width [expr {$height + 0.13}]
+    rect m1 0 0.27 $width 0.53
+
+    port_label bl m2 [expr {$x(bit,-1) - 0.13}] 0 [expr {$x(bit,-1) + 0.13}] $height 1
+    port_label blb m2 [expr {$x(bit,1) - 0.13}] 0 [expr {$x(bit,1) + 0.13}] $height 2
+    port_label wl m1 0 0.27 $width 0.53 3
+    port_label vdd m1 0 [expr {$height - 0.13}] $width [expr {$height + 0.13}] 4
+    port_label vss m1 0 -0.13 $width 0.13 5
+
+    set cell(bitcell,width) $width
+    set cell(bitcell,height) $height
+    set cell(bitcell,bit_l) $x(bit,-1)
+    set cell(bitcell,bit_r) $x(bit,1)
+}
+
+# Array
+# Row 0 sits on the periphery. Odd rows are mirrored so that each pair of rows shares
+# its vdd rail and n-well, and each pair boundary its vss rail and taps. The supplies
+# are strapped up the column in met2 between the bit lines.
+proc draw_array {} {
+    global cell rows
+    set width $cell(bitcell,width)
+    set height $cell(bitcell,height)
+
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$row * $height}]
+        box values 0um [grid $y] 0um [grid $y]
+        getcell ebers_bitcell
+        identify xcell$row
+        # A flip turns the cell within its drawn extent, which overhangs the row, so
+        # it is moved back to mirror about the row's own edges.
+        if {$row % 2} {
+            lassign [box values] left bottom right top
+            upsidedown
+            set shift [expr {$height - ($bottom + $top) / 200.0 + 2 * $y}]
+            if {$shift < 0} {
+                move down [grid [expr {-$shift}]]
+            } elseif {$shift > 0} {
+                move up [grid $shift]
+            }
+        }
+    }
+
+    set top [expr {$rows * $height}]
+    set vss_x [expr {$width / 2 - 0.4}]
+    set vdd_x [expr {$width / 2 + 0.4}]
+    rect m2 [expr {$vss_x - 0.15}] -0.2 [expr {$vss_x + 0.15}] [expr {$top + 0.2}]
+    rect m2 [expr {$vdd_x - 0.15}] -0.2 [expr {$vdd_x + 0.15}] [expr {$top + 0.2}]
+    for {set row 0} {$row <= $rows} {incr row} {
+        set y [expr {$row * $height}]
+        if {$row % 2} {
+            square via1 $vdd_x $y 0.26
+        } else {
+            square via1 $vss_x $y 0.26
+        }
+    }
+
+    # Wordline ports, on a met1 patch over each row's line
+    for {set row 0} {$row < $rows} {incr row} {
+        if {$row % 2} {
+            set y [expr {($row + 1) * $height - 0.4}]
+        } else {
+            set y [expr {$row * $height + 0.4}]
+        }
+        rect m1 0 [expr {$y - 0.13}] 0.4 [expr {$y + 0.13}]
+        port_label wl$row m1 0 [expr {$y - 0.13}] 0.4 [expr {$y + 0.13}] [expr {$row + 1}]
+    }
+
+    set cell(array,vss_x) $vss_x
+    set cell(array,vdd_x) $vdd_x
+    set cell(array,top) $top
+}
+
+# Precharge and equalize, in the n-well under the array's bottom vss rail.
+# Both precharge devices share one strip, whose vdd side keeps clear of the
+# li1 that brings vss down to the write driver at the centre.
+proc draw_precharge {} {
+    global size cell
+    set width $cell(bitcell,width)
+    set bl $cell(bitcell,bit_l)
+    set blb $cell(bitcell,bit_r)
+    set pre_l $size(xpre_l)
+    set eq_l $size(xeq_l)
+    set gate_l [expr {max($pre_l, $eq_l)}]
+
+    set well_top -0.315
+    set rail_y -0.66
+    set pre_top -1.095
+    set pre_bottom [expr {$pre_top - $size(xpre_w)}]
+    set eq_top [expr {$pre_bottom - 0.27}]
+    set eq_bottom [expr {$eq_top - $size(xeq_w)}]
+    set pad_y [expr {$eq_bottom - 0.325}]
+    set well_bottom [expr {$eq_bottom - 0.18}]
+
+    rect nwell -0.05 $well_bottom [expr {$width + 0.05}] $well_top
+    hwire m1 $rail_y 0 $width
+    tap n 2.0 $rail_y
+
+    # Precharge strip: bl | pre | vdd | pre | blb
+    set gate_left [expr {$bl + 0.145 + $gate_l / 2}]
+    set gate_right [expr {$blb - 0.145 - $gate_l / 2}]
+    set vdd_x 0.9
+    strip p $pre_bottom $size(xpre_w) [list [list c $bl] [list g $gate_left $pre_l] \
+        [list c $vdd_x] [list g $gate_right $pre_l] [list c $blb]]
+    set pre_mid [expr {($pre_top + $pre_bottom) / 2}]
+    vwire li $vdd_x $pre_mid $rail_y
+    li_m1 $vdd_x $rail_y
+
+    # Equalize strip under it, on the left gate: bl | eq | to blb
+    set eq_node [expr {$gate_left + 0.145 + $gate_l / 2}]
+    strip p $eq_bottom $size(xeq_w) [list [list c $bl] [list g $gate_left $eq_l] [list c $eq_node]]
+    vwire poly $gate_left $pre_bottom $eq_top $gate_l
+    set link_y [expr {($eq_top + $eq_bottom) / 2}]
+    vwire li $bl $pre_mid $link_y
+    vwire li $blb $pre_mid [expr {$link_y - 0.085}]
+    li_m1 $eq_node $link_y
+    li_m1 $blb $link_y
+    hwire m1 $link_y $eq_node $blb
+
+    # pre_n on both gates
+    vwire poly $gate_left $eq_bottom $pad_y $gate_l
+    vwire poly $gate_right $pre_bottom $pad_y $gate_l
+    foreach x [list $gate_left $gate_right] {
+        poly_pad $x $pad_y
+        li_m1 $x $pad_y
+    }
+    hwire m1 $pad_y $gate_left $gate_right
+
+    # Bit lines down from the array
+    set mid [expr {($pre_top + $pre_bottom) / 2}]
+    foreach x [list $bl $blb] {
+        li_m2 $x $mid
+        vwire m2 $x 0 $pad_y 0.26
+    }
+
+    port_label bl m2 [expr {$bl - 0.13}] $pad_y [expr {$bl + 0.13}] 0 1
+    port_label blb m2 [expr {$blb - 0.13}] $pad_y [expr {$blb + 0.13}] 0 2
+    port_label pre_n m1 $gate_left [expr {$pad_y - 0.13}] $gate_right [expr {$pad_y + 0.13}] 3
+    port_label vdd m1 0 [expr {$rail_y - 0.13}] $width [expr {$rail_y + 0.13}] 4
+
+    set cell(precharge,rail_y) $rail_y
+    set cell(precharge,pad_y) $pad_y
+}
+
+# Write driver, its strip bl | en | dat | vss | dat | en | blb under the precharge,
+# then the din inverter with its NMOS above a vss rail and its PMOS in the next well.
+# The vss contact of the strip reaches the array's bottom tap in li1 up the centre.
+proc draw_write_driver {} {
+    global size cell
+    set width $cell(bitcell,width)
+    set bl $cell(bitcell,bit_l)
+    set blb $cell(bitcell,bit_r)
+    set xc [expr {$width / 2}]
+    set en_l $size(xen_l)
+    set dat_l $size(xdat_l)
+    set drive_w [expr {max($size(xen_w), $size(xdat_w))}]
+
+    set top [expr {$cell(precharge,pad_y) - 0.55}]
+    set bottom [expr {$top - $drive_w}]
+
+    # Array tap and rail, repeated so the block stands alone
+    hwire m1 0 0 $width
+    tap p $xc 0
+
+    set en_left [expr {$bl + 0.145 + $en_l / 2}]
+    set en_right [expr {$blb - 0.145 - $en_l / 2}]
+    set dat_left [expr {$xc - 0.145 - $dat_l / 2}]
+    set dat_right [expr {$xc + 0.145 + $dat_l / 2}]
+    if {$size(xen_w) == $size(xdat_w)} {
+        strip n $bottom $drive_w [list [list c $bl] [list g $en_left $en_l] [list g $dat_left $dat_l] \
+            [list c $xc] [list g $dat_right $dat_l] [list g $en_right $en_l] [list c $blb]]
+    } else {
+        error "the write driver strip needs xen and xdat of one width"
+    }
+    vwire li $xc $bottom 0
+
+    foreach x [list $bl $blb] {
+        li_m2 $x [expr {($top + $bottom) / 2}]
+        vwire m2 $x 0 $bottom 0.26
+    }
+
+    # Gate pads: enable and dat on one row, the right dat gate a row lower
+    set pad_y [expr {$bottom - 0.275}]
+    set low_y [expr {$pad_y - 0.54}]
+    foreach x [list $en_left $dat_left $en_right] {
+        vwire poly $x $bottom $pad_y [expr {$x == $dat_left ? $dat_l : $en_l}]
+        poly_pad $x $pad_y
+    }
+    vwire poly $dat_right $bottom $low_y $dat_l
+    poly_pad $dat_right $low_y
+    li_m1 $en_left $pad_y
+    li_m1 $en_right $pad_y
+    hwire m1 $pad_y $en_left $en_right
+
+    # din inverter, its gate the right dat gate carried on down
+    set inv_x [expr {$dat_right + 0.21}]
+    set inv_l [expr {max($size(gate_nl), $size(gate_pl))}]
+    set inv_vss [expr {$inv_x - 0.145 - $inv_l / 2}]
+    set inv_out [expr {$inv_x + 0.145 + $inv_l / 2}]
+    set n_top [expr {$low_y - 0.635}]
+    set n_bottom [expr {$n_top - $size(xdin_n_wn)}]
+    set vss_y [expr {$n_bottom - 0.45}]
+    set well_top [expr {$vss_y - 0.3}]
+    set p_top [expr {$well_top - 0.18}]
+    set p_bottom [expr {$p_top - $size(xdin_n_wp)}]
+    set vdd_y [expr {$p_bottom - 0.45}]
+
+    rect poly [expr {$dat_right - $dat_l / 2}] [expr {$low_y - 0.165}] \
+        [expr {$inv_x + $size(gate_nl) / 2}] [expr {$low_y - 0.015}]
+    strip n $n_bottom $size(xdin_n_wn) [list [list c $inv_vss] [list g $inv_x $size(gate_nl)] [list c $inv_out]]
+    strip p $p_bottom $size(xdin_n_wp) [list [list c $inv_vss] [list g $inv_x $size(gate_pl)] [list c $inv_out]]
+    vwire poly $inv_x [expr {$low_y - 0.165}] $p_bottom $size(gate_nl)
+    vwire poly $inv_x $vss_y $p_bottom $size(gate_pl)
+
+    # din_n back up to the left dat gate
+    set link_y [expr {$low_y - 0.435}]
+    vwire li $dat_left $pad_y $link_y
+    li_m1 $dat_left $link_y
+    set n_mid [expr {($n_top + $n_bottom) / 2}]
+    set p_mid [expr {($p_top + $p_bottom) / 2}]
+    vwire li $inv_out $n_mid $link_y
+    li_m1 $inv_out $link_y
+    hwire m1 $link_y $dat_left $inv_out
+    vwire li $inv_out $n_mid $p_mid
+
+    # din on the right dat pad
+    li_m1 $dat_right $low_y
+
+    # Rails
+    hwire m1 $vss_y 0 $width
+    tap p 0.6 $vss_y
+    vwire li $inv_vss $n_mid $vss_y
+    li_m1 $inv_vss $vss_y
+    rect nwell -0.05 [expr {$vdd_y - 0.345}] [expr {$width + 0.05}] $well_top
+    hwire m1 $vdd_y 0 $width
+    tap n 0.6 $vdd_y
+    vwire li $inv_vss $p_mid $vdd_y
+    li_m1 $inv_vss $vdd_y
+
+    # vss strap from the array's rail to this block's own
+    set vss_strap $cell(array,vss_x)
+    vwire m2 $vss_strap 0.2 [expr {$vss_y - 0.2}] 0.26
+    square via1 $vss_strap $vss_y 0.26
+    square via1 $vss_strap 0 0.26
+
+    port_label bl m2 [expr {$bl - 0.13}] $bottom [expr {$bl + 0.13}] 0 1
+    port_label blb m2 [expr {$blb - 0.13}] $bottom [expr {$blb + 0.13}] 0 2
+    port_label din m1 [expr {$dat_right - 0.17}] [expr {$low_y - 0.13}] [expr {$dat_right + 0.17}] [expr {$low_y + 0.13}] 3
+    port_label we_en m1 $en_left [expr {$pad_y - 0.13}] $en_right [expr {$pad_y + 0.13}] 4
+    port_label vdd m1 0 [expr {$vdd_y - 0.13}] $width [expr {$vdd_y + 0.13}] 5
+    port_label vss m1 0 [expr {$vss_y - 0.13}] $width [expr {$vss_y + 0.13}] 6
+
+    set cell(write,vdd_y) $vdd_y
+    set cell(write,pad_y) $pad_y
+    set cell(write,din_x) $dat_right
+    set cell(write,din_y) $low_y
+    set cell(write,vss_y) $vss_y
+}
+
+# Via stack from a met1 rail up to a met3 strap
+proc m1_m3 {x y} {
+    square via1 $x $y 0.26
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
+    square via2 $x $y 0.28
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+# li1 column at X from Y1 to Y2 that steps sideways to SIDE_X between JOG1 and JOG2
+proc li_detour {x y1 y2 side_x jog1 jog2} {
+    vwire li $x $y1 [expr {$jog1 - 0.17}]
+    rect li [expr {min($x, $side_x) - 0.085}] [expr {$jog1 - 0.17}] [expr {max($x, $side_x) + 0.085}] $jog1
+    vwire li $side_x $jog1 $jog2
+    rect li [expr {min($x, $side_x) - 0.085}] $jog2 [expr {max($x, $side_x) + 0.085}] [expr {$jog2 + 0.17}]
+    vwire li $x [expr {$jog2 + 0.17}] $y2
+}
+
+# Sense amplifier core, in the n-well under the write driver's vdd rail: the two
+# isolation pairs, the restore devices, the latch PMOS over the latch NMOS with
+# their gates shared and cross-coupled in li1 between them, and the tail. sn and
+# snb run down the column in li1 at the left and right, sae in met2 at the left.
+proc draw_sense_core {} {
+    global size cell
+    set width $cell(bitcell,width)
+    set bl $cell(bitcell,bit_l)
+    set blb $cell(bitcell,bit_r)
+    set xc [expr {$width / 2}]
+    set sn 0.40
+    set snb [expr {$width - $sn}]
+    set sae_x $bl
+    set pre_x $xc
+
+    set y0 $cell(write,vdd_y)
+
+    # Isolation pairs, sn | sa_iso | sae | bl and blb | sae | sa_iso | snb
+    set iso_l $size(xiso_l)
+    set iso_w $size(xiso_w)
+    set iso_in [expr {$sn + 0.145 + $iso_l / 2}]
+    set iso_sae [expr {$iso_in + 0.21 + $iso_l}]
+    set iso_bl [expr {$iso_sae + 0.145 + $iso_l / 2}]
+    set iso_in_r [expr {$width - $iso_in}]
+    set iso_sae_r [expr {$width - $iso_sae}]
+    set iso_blb [expr {$width - $iso_bl}]
+
+    set lane_a [expr {$y0 - 0.45}]
+    set s1_top [expr {$lane_a - 0.51}]
+    set s1_bottom [expr {$s1_top - $iso_w}]
+    set s2_top [expr {$s1_bottom - 0.27}]
+    set s2_bottom [expr {$s2_top - $iso_w}]
+    set lane_b [expr {$s2_bottom - 0.51}]
+
+    strip p $s1_bottom $iso_w [list [list c $sn] [list g $iso_in $iso_l] [list g $iso_sae $iso_l] [list c $iso_bl]]
+    strip p $s2_bottom $iso_w [list [list c $iso_blb] [list g $iso_sae_r $iso_l] [list g $iso_in_r $iso_l] [list c $snb]]
+    vwire poly $iso_in $s1_top $s2_bottom $iso_l
+    vwire poly $iso_sae $s1_top $s2_bottom $iso_l
+    vwire poly $iso_sae_r $s1_top $s2_bottom $iso_l
+    vwire poly $iso_in_r $s1_top $s2_bottom $iso_l
+
+    # sa_iso above, sae below
+    foreach x [list $iso_in $iso_in_r] {
+        vwire poly $x $s1_top $lane_a $iso_l
+        poly_pad $x $lane_a
+        li_m1 $x $lane_a
+    }
+    hwire m1 $lane_a $iso_in $iso_in_r
+    foreach x [list $iso_sae $iso_sae_r] {
+        vwire poly $x $s2_bottom $lane_b $iso_l
+        poly_pad $x $lane_b
+        li_m1 $x $lane_b
+    }
+    hwire m1 $lane_b $sae_x $iso_sae_r
+    m1_m2 $sae_x $lane_b
+
+    # Bit lines in over met1
+    set s1_mid [expr {($s1_top + $s1_bottom) / 2}]
+    set s2_mid [expr {($s2_top + $s2_bottom) / 2}]
+    li_m1 $iso_bl $s1_mid
+    hwire m1 $s1_mid $bl $iso_bl
+    m1_m2 $bl $s1_mid
+    vwire m2 $bl $s1_mid 0 0.26
+    li_m1 $iso_blb $s2_mid
+    hwire m1 $s2_mid $iso_blb $blb
+    m1_m2 $blb $s2_mid
+    vwire m2 $blb $s2_mid 0 0.26
+
+    # Restore: equalize sn | pre_n | snb on a long strip, then the sn and snb
+    # restore devices with pch at their inner ends
+    set rs_l $size(xrestore_l)
+    set rs_in [expr {$sn + 0.145 + max($rs_l, $size(xrestore_eq_l)) / 2}]
+    set rs_in_r [expr {$width - $rs_in}]
+    set pch_l [expr {$rs_in + 0.145 + $rs_l / 2}]
+    set pch_r [expr {$width - $pch_l}]
+    set s3_top [expr {$lane_b - 0.51}]
+    set s3_bottom [expr {$s3_top - $size(xrestore_eq_w)}]
+    set s4_top [expr {$s3_bottom - 0.27}]
+    if {$size(xrestore_sn_w) != $size(xrestore_snb_w)} {
+        error "the restore row needs xrestore_sn and xrestore_snb of one width"
+    }
+    set s4_bottom [expr {$s4_top - $size(xrestore_sn_w)}]
+    set lane_c [expr {$s4_bottom - 0.32}]
+
+    strip p $s3_bottom $size(xrestore_eq_w) [list [list c $sn] [list g $rs_in $size(xrestore_eq_l)] [list c $snb]]
+    strip p $s4_bottom $size(xrestore_sn_w) [list [list c $sn] [list g $rs_in $rs_l] [list c $pch_l]]
+    strip p $s4_bottom $size(xrestore_snb_w) [list [list c $pch_r] [list g $rs_in_r $rs_l] [list c $snb]]
+    vwire poly $rs_in $s3_bottom $lane_c $rs_l
+    vwire poly $rs_in_r $s4_bottom $lane_c $rs_l
+    foreach x [list $rs_in $rs_in_r] {
+        poly_pad $x $lane_c v
+        li_m1 $x $lane_c
+    }
+    hwire m1 $lane_c $rs_in $rs_in_r
+    m1_m2 $pre_x $lane_c
+    vwire m2 $pre_x $cell(precharge,pad_y) $lane_c 0.14
+    m1_m2 $pre_x $cell(precharge,pad_y)
+
+    set s4_mid [expr {($s4_top + $s4_bottom) / 2}]
+    li_m2 $pch_l $s4_mid
+    li_m1 $pch_r $s4_mid
+    hwire m1 $s4_mid $pch_l $pch_r
+
+    # Restore enable, pch | sae | vdd, under pch
+    set en_l $size(xrestore_en_l)
+    set en_gate [expr {$pch_l + 0.145 + $en_l / 2}]
+    set en_vdd [expr {$en_gate + 0.145 + $en_l / 2}]
+    set s5_top [expr {$lane_c - 0.325}]
+    set s5_bottom [expr {$s5_top - $size(xrestore_en_w)}]
+    set lane_d [expr {$s5_bottom - 0.32}]
+    strip p $s5_bottom $size(xrestore_en_w) [list [list c $pch_l] [list g $en_gate $en_l] [list c $en_vdd]]
+    set s5_mid [expr {($s5_top + $s5_bottom) / 2}]
+    li_m2 $pch_l $s5_mid
+    vwire m2 $pch_l $s4_mid $s5_mid 0.14
+    vwire poly $en_gate $s5_bottom [expr {$lane_d + 0.075}] $en_l
+    rect poly $pch_l [expr {$lane_d - 0.165}] [expr {$en_gate + $en_l / 2}] [expr {$lane_d + 0.165}]
+    poly_pad $pch_l $lane_d v
+    li_m1 $pch_l $lane_d
+    hwire m1 $lane_d $sae_x $pch_l
+    m1_m2 $sae_x $lane_d
+
+    # vdd rail
+    set rail_d [expr {$lane_d - 0.45}]
+    hwire m1 $rail_d 0 $width
+    tap n [expr {$en_vdd + 0.02}] $rail_d
+    vwire li $en_vdd $s5_mid $rail_d
+    m1_m3 $cell(array,vdd_x) $rail_d
+
+    # Latch PMOS over latch NMOS, sn | snb gate | vdd or tail | sn gate | snb
+    set lp_l $size(xlatch_p_l)
+    set ln_l $size(xlatch_n_l)
+    set latch_l [expr {max($lp_l, $ln_l)}]
+    set gate_l [expr {$xc - 0.52}]
+    set gate_r [expr {$xc + 0.52}]
+    set s6_top [expr {$rail_d - 0.44}]
+    set s6_bottom [expr {$s6_top - $size(xlatch_p_w)}]
+    set bar_up [expr {$s6_bottom - 0.325}]
+    set bar_low [expr {$bar_up - 0.44}]
+    set s7_top [expr {$bar_low - 0.28}]
+    set s7_bottom [expr {$s7_top - $size(xlatch_n_w)}]
+
+    strip p $s6_bottom $size(xlatch_p_w) [list [list c $sn] [list g $gate_l $lp_l] [list c $xc] \
+        [list g $gate_r $lp_l] [list c $snb]]
+    strip n $s7_bottom $size(xlatch_n_w) [list [list c $sn] [list g $gate_l $ln_l] [list c $xc] \
+        [list g $gate_r $ln_l] [list c $snb]]
+    vwire li $xc [expr {($s6_top + $s6_bottom) / 2}] $rail_d
+    rect nwell -0.05 [expr {$s6_bottom - 0.2}] [expr {$width + 0.05}] [expr {$y0 + 0.2}]
+
+    # Cross-coupling: the sn bar to the right gate low, the snb bar to the left gate high
+    vwire poly $gate_l $s6_bottom $bar_up $lp_l
+    vwire poly $gate_l $bar_up $s7_top $ln_l
+    vwire poly $gate_r $s6_bottom $bar_low $lp_l
+    vwire poly $gate_r $bar_low $s7_top $ln_l
+    poly_pad $gate_l $bar_up v
+    poly_pad $gate_r $bar_low v
+    hwire li $bar_up $gate_l $snb 0.17
+    hwire li $bar_low $sn $gate_r 0.17
+
+    # Tail, tail | sae | vss, sharing the latch's tail column
+    set tail_l $size(xtail_l)
+    set tail_gate [expr {$xc + 0.145 + $tail_l / 2}]
+    set tail_vss [expr {$tail_gate + 0.145 + $tail_l / 2}]
+    set s8_top [expr {$s7_bottom - 0.46}]
+    set s8_bottom [expr {$s8_top - $size(xtail_w)}]
+    set lane_e [expr {$s8_bottom - 0.275}]
+    strip n $s8_bottom $size(xtail_w) [list [list c $xc] [list g $tail_gate $tail_l] [list c $tail_vss]]
+    vwire li $xc [expr {($s7_top + $s7_bottom) / 2}] [expr {($s8_top + $s8_bottom) / 2}]
+    set tail_pad [expr {$xc - 0.17}]
+    vwire poly $tail_gate $s8_bottom [expr {$lane_e + 0.075}] $tail_l
+    rect poly $tail_pad [expr {$lane_e - 0.165}] [expr {$tail_gate + $tail_l / 2}] [expr {$lane_e + 0.165}]
+    poly_pad $tail_pad $lane_e v
+    li_m1 $tail_pad $lane_e
+    hwire m1 $lane_e $sae_x $tail_pad
+    m1_m2 $sae_x $lane_e
+
+    # vss rail
+    set rail_c [expr {$lane_e - 0.45}]
+    hwire m1 $rail_c 0 $width
+    tap p $tail_vss $rail_c
+    vwire li $tail_vss [expr {($s8_top + $s8_bottom) / 2}] $rail_c
+    m1_m3 $cell(array,vss_x) $rail_c
+
+    # sae down the left in met2
+    vwire m2 $sae_x $lane_b $rail_c 0.14
+
+    # Supplies in met3 from the write driver's rails
+    set vss_x $cell(array,vss_x)
+    set vdd_x $cell(array,vdd_x)
+    m1_m3 $vss_x $cell(write,vss_y)
+    m1_m3 $vdd_x $y0
+    vwire m3 $vss_x $cell(write,vss_y) $rail_c 0.34
+    vwire m3 $vdd_x $y0 $rail_d 0.34
+
+    # sn and snb down the column, stepping out round the pre_n pads
+    set jog_top [expr {$lane_c + 0.51}]
+    set jog_bottom [expr {$lane_c - 0.51}]
+    li_detour $sn $s1_mid $rail_c 0.28 $jog_top $jog_bottom
+    li_detour $snb $s2_mid $rail_c [expr {$width - 0.28}] $jog_top $jog_bottom
+
+    foreach name {lane_a lane_b lane_c lane_d lane_e rail_c rail_d s1_mid} {
+        set cell(sense,$name) [set $name]
+    }
+    set cell(sense,sn) $sn
+    set cell(sense,snb) $snb
+    set cell(sense,sae_x) $sae_x
+}
+
+# One row of the output logic between two rails, the strip on the TOP rail's side of
+# type TYPE (n under a vss rail, p under a vdd rail). GATES is a list of {x lane}
+# with pad lane 1 or 2; ITEMS_N and ITEMS_P are the strips' items without the
+# gates. Returns the lane and strip heights, and leaves the bottom rail's height in
+# the dict too.
+proc logic_row {top type wn wp gates items_n items_p} {
+    global size cell
+    set width $cell(bitcell,width)
+    set w_a [expr {$type eq "n" ? $wn : $wp}]
+    set w_b [expr {$type eq "n" ? $wp : $wn}]
+    set a_top [expr {$top - 0.45}]
+    set a_bottom [expr {$a_top - $w_a}]
+    set lane1 [expr {$a_bottom - 0.32}]
+    set lane2 [expr {$lane1 - 0.54}]
+    set lane3 [expr {$lane2 - 0.5}]
+    set b_top [expr {$lane3 - 0.32}]
+    set b_bottom [expr {$b_top - $w_b}]
+    set bottom [expr {$b_bottom - 0.45}]
+    if {$type eq "n"} {
+        set n_bottom $a_bottom
+        set p_bottom $b_bottom
+    } else {
+        set n_bottom $b_bottom
+        set p_bottom $a_bottom
+    }
+
+    set gate_items_n {}
+    set gate_items_p {}
+    foreach gate $gates {
+        lassign $gate x lane
+        lappend gate_items_n [list g $x $size(gate_nl)]
+        lappend gate_items_p [list g $x $size(gate_pl)]
+    }
+    set sort {apply {{a b} {expr {[lindex $a 1] < [lindex $b 1] ? -1 : 1}}}}
+    strip n $n_bottom $wn [lsort -command $sort [concat $items_n $gate_items_n]]
+    strip p $p_bottom $wp [lsort -command $sort [concat $items_p $gate_items_p]]
+
+    # Gates across the gap, changing length under their pads
+    set l_a [expr {$type eq "n" ? $size(gate_nl) : $size(gate_pl)}]
+    set l_b [expr {$type eq "n" ? $size(gate_pl) : $size(gate_nl)}]
+    foreach gate $gates {
+        lassign $gate x lane
+        set pad_y [expr {$lane == 1 ? $lane1 : $lane2}]
+        vwire poly $x $a_bottom $pad_y $l_a
+        vwire poly $x $pad_y $b_top $l_b
+        poly_pad $x $pad_y v
+    }
+
+    # Well over the p strip, its edge in the gap
+    if {$type eq "n"} {
+        rect nwell -0.05 [expr {$bottom - 0.6}] [expr {$width + 0.05}] [expr {$b_top + 0.3}]
+    } else {
+        rect nwell -0.05 [expr {$a_bottom - 0.3}] [expr {$width + 0.05}] [expr {$top + 0.6}]
+    }
+    hwire m1 $bottom 0 $width
+
+    dict create lane1 $lane1 lane2 $lane2 lane3 $lane3 bottom $bottom \
+        a_mid [expr {($a_top + $a_bottom) / 2}] b_mid [expr {($b_top + $b_bottom) / 2}] \
+        n_mid [expr {$n_bottom + $wn / 2}] p_mid [expr {$p_bottom + $wp / 2}]
+}
+
+# li1 from a contact column at X to the rail at Y, with a tap of TYPE there
+proc to_rail {x from y {tap_type ""}} {
+    vwire li $x $from $y
+    if {$tap_type ne ""} {
+        tap $tap_type $x $y
+    } else {
+        li_m1 $x $y
+    }
+}
+
+# Output logic: the two sense inverters, the set and reset NAND2s, the NAND2 and
+# NAND3 output latch and the dout buffer, one gate to a row. Signals between rows
+# ride met2 tracks at the left, centre and right of the column, clear of the
+# supply vias on the rails.
+proc draw_sense_logic {} {
+    global size cell
+    set width $cell(bitcell,width)
+    set xc [expr {$width / 2}]
+    set left $cell(bitcell,bit_l)
+    set right $cell(bitcell,bit_r)
+    set sn $cell(sense,sn)
+    set snb $cell(sense,snb)
+    set vss_x $cell(array,vss_x)
+    set vdd_x $cell(array,vdd_x)
+    set d 0.235
+    set o 0.34
+
+    # Sense inverters
+    set g [expr {$xc - 0.29}]
+    set top $cell(sense,rail_c)
+    set row [logic_row $top n $size(xsense_wn) $size(xsense_wp) [list [list $g 1]] \
+        [list [list c [expr {$g - $d}]] [list c [expr {$g + $o}]]] \
+        [list [list c [expr {$g - $d}]] [list c [expr {$g + $o}]]]]
+    dict with row {
+        vwire li $sn $top [expr {$lane1 - 0.085}]
+        hwire li $lane1 [expr {$sn - 0.085}] $g 0.17
+        vwire li [expr {$g + $o}] $a_mid $b_mid
+        li_m2 [expr {$g + $o}] $lane3
+        to_rail [expr {$g - $d}] $a_mid $top
+        to_rail [expr {$g - $d}] $b_mid $bottom n
+        m1_m3 $vdd_x $bottom
+        set sn_b_top $lane3
+        set top $bottom
+    }
+
+    set g [expr {$xc + 0.29}]
+    set row [logic_row $top p $size(xsense_wn) $size(xsense_wp) [list [list $g 1]] \
+        [list [list c [expr {$g - $o}]] [list c [expr {$g + $d}]]] \
+        [list [list c [expr {$g - $o}]] [list c [expr {$g + $d}]]]]
+    dict with row {
+        vwire li $snb $cell(sense,rail_c) [expr {$lane1 - 0.085}]
+        hwire li $lane1 $g [expr {$snb + 0.085}] 0.17
+        vwire li [expr {$g - $o}] $a_mid $b_mid
+        li_m1 [expr {$g - $o}] $lane3
+        hwire m1 $lane3 [expr {$g - $o}] $right
+        m1_m2 $right $lane3
+        to_rail [expr {$g + $d}] $a_mid $top
+        to_rail [expr {$g + $d}] $b_mid $bottom p
+        m1_m3 $vss_x $bottom
+        set snb_b_top $lane3
+        set top $bottom
+    }
+
+    # Set and reset NAND2s: y | a | b | vss under y | a | vdd | b | y
+    # The far contact sits 0.335 from b, so it lands on the sense inverter's supply tap.
+    set xa [expr {$xc - 0.29}]
+    set xb [expr {$xa + 0.48}]
+    set y_x [expr {$xa - $o}]
+    set vdd_mid [expr {$xa + 0.24}]
+    set end_x [expr {$xb + 0.335}]
+    set nand_n [list [list c $y_x] [list c $end_x]]
+    set nand_p [list [list c $y_x] [list c $vdd_mid] [list c $end_x]]
+
+    set row [logic_row $top n $size(xset_wn) $size(xset_wp) [list [list $xa 1] [list $xb 1]] $nand_n $nand_p]
+    dict with row {
+        vwire li $y_x $a_mid $b_mid
+        li_m1 $xa $lane1
+        hwire m1 $lane1 $left $xa
+        m1_m2 $left $lane1
+        li_m1 $xb $lane1
+        hwire m1 $lane1 $xb $right
+        m1_m2 $right $lane1
+        vwire m2 $right $snb_b_top $lane1 0.14
+        li_m1 $y_x $lane3
+        hwire m1 $lane3 $y_x $right
+        m1_m2 $right $lane3
+        set set_n_top $lane3
+        li_m1 $y_x $p_mid
+        li_m1 $end_x $p_mid
+        hwire m1 $p_mid $y_x $end_x
+        to_rail $end_x $n_mid $top
+        to_rail $vdd_mid $p_mid $bottom n
+        m1_m3 $vdd_x $bottom
+        set top $bottom
+    }
+
+    set row [logic_row $top p $size(xreset_wn) $size(xreset_wp) [list [list $xa 1] [list $xb 2]] $nand_n $nand_p]
+    dict with row {
+        vwire li $y_x $a_mid $b_mid
+        li_m1 $xa $lane1
+        hwire m1 $lane1 $left $xa
+        m1_m2 $left $lane1
+        vwire m2 $left $cell(sense,lane_e) $lane1 0.14
+        li_m1 $xb $lane2
+        hwire m1 $lane2 $xc $xb
+        m1_m2 $xc $lane2
+        vwire m2 $xc $sn_b_top $lane2 0.14
+        li_m1 $y_x $lane3
+        hwire m1 $lane3 $y_x $xc
+        m1_m2 $xc $lane3
+        set reset_n_top $lane3
+        li_m1 $y_x $p_mid
+        li_m1 $end_x $p_mid
+        hwire m1 $p_mid $y_x $end_x
+        to_rail $end_x $n_mid $bottom p
+        to_rail $vdd_mid $p_mid $top
+        m1_m3 $vss_x $bottom
+        set top $bottom
+    }
+
+    # Output latch, NAND2 for q
+    set row [logic_row $top n $size(xlatch_q_wn) $size(xlatch_q_wp) [list [list $xa 1] [list $xb 2]] $nand_n $nand_p]
+    dict with row {
+        vwire li $y_x $a_mid $b_mid
+        li_m1 $xa $lane1
+        hwire m1 $lane1 $xa $right
+        m1_m2 $right $lane1
+        vwire m2 $right $set_n_top $lane1 0.14
+        li_m1 $xb $lane2
+        hwire m1 $lane2 $xb $right
+        m1_m2 $right $lane2
+        set qb_top $lane2
+        li_m1 $y_x $lane3
+        hwire m1 $lane3 $left $y_x
+        m1_m2 $left $lane3
+        set q_top $lane3
+        li_m1 $y_x $p_mid
+        li_m1 $end_x $p_mid
+        hwire m1 $p_mid $y_x $end_x
+        to_rail $end_x $n_mid $top
+        to_rail $vdd_mid $p_mid $bottom n
+        m1_m3 $vdd_x $bottom
+        set top $bottom
+    }
+
+    # NAND3 for qb, rst_n on c: y | a | b | c | vss under y | a | vdd | b | y | c | vdd
+    set xa3 $xa
+    set xb3 [expr {$xa3 + 0.48}]
+    set xc3 [expr {$xb3 + 0.48}]
+    set y3_x [expr {$xa3 - $o}]
+    set vdd_a [expr {$xa3 + 0.24}]
+    set y_mid [expr {$xb3 + 0.24}]
+    set end3 [expr {$xc3 + $d}]
+    set row [logic_row $top p $size(xlatch_qb_wn) $size(xlatch_qb_wp) \
+        [list [list $xa3 1] [list $xb3 2] [list $xc3 1]] \
+        [list [list c $y3_x] [list c $end3]] \
+        [list [list c $y3_x] [list c $vdd_a] [list c $y_mid] [list c $end3]]]
+    dict with row {
+        vwire li $y3_x $a_mid $b_mid
+        li_m1 $xa3 $lane1
+        hwire m1 $lane1 $xa3 $xc
+        m1_m2 $xc $lane1
+        vwire m2 $xc $reset_n_top $lane1 0.14
+        li_m1 $xb3 $lane2
+        hwire m1 $lane2 $left $xb3
+        m1_m2 $left $lane2
+        vwire m2 $left $q_top $lane2 0.14
+        li_m1 $xc3 $lane1
+        set rst_n_y $lane1
+        set rst_n_x $xc3
+        li_m1 $y3_x $lane3
+        hwire m1 $lane3 $y3_x $right
+        m1_m2 $right $lane3
+        li_m1 $y3_x $p_mid
+        li_m1 $y_mid $p_mid
+        hwire m1 $p_mid $y3_x $y_mid
+        to_rail $vdd_a $p_mid $top
+        to_rail $end3 $p_mid $top
+        to_rail $end3 $n_mid $bottom p
+        m1_m3 $vss_x $bottom
+        set qb_bottom $lane3
+        set top $bottom
+    }
+    vwire m2 $right $qb_top $qb_bottom 0.14
+
+    # dout buffer
+    set g $xc
+    set row [logic_row $top n $size(xdout_wn) $size(xdout_wp) [list [list $g 1]] \
+        [list [list c [expr {$g - $o}]] [list c [expr {$g + $d}]]] \
+        [list [list c [expr {$g - $o}]] [list c [expr {$g + $d}]]]]
+    dict with row {
+        vwire li [expr {$g - $o}] $a_mid $b_mid
+        li_m1 $g $lane1
+        hwire m1 $lane1 $g $right
+        m1_m2 $right $lane1
+        vwire m2 $right $qb_bottom $lane1 0.14
+        li_m1 [expr {$g - $o}] $lane3
+        set dout_x [expr {$g - $o}]
+        set dout_y $lane3
+        to_rail [expr {$g + $d}] $a_mid $top
+        to_rail [expr {$g + $d}] $b_mid $bottom n
+        m1_m3 $vdd_x $bottom
+        set top $bottom
+    }
+
+    vwire m3 $vss_x $cell(sense,rail_c) [expr {$top + 2.0}] 0.34
+    vwire m3 $vdd_x $cell(sense,rail_d) $top 0.34
+
+    set cell(sense,bottom) $top
+    set cell(sense,rst_n) [list $rst_n_x $rst_n_y]
+    set cell(sense,dout) [list $dout_x $dout_y]
+}
+
+proc sense_ports {} {
+    global cell
+    set width $cell(bitcell,width)
+    set bl $cell(bitcell,bit_l)
+    set blb $cell(bitcell,bit_r)
+    set mid $cell(sense,s1_mid)
+    port_label bl m2 [expr {$bl - 0.13}] [expr {$mid - 0.16}] [expr {$bl + 0.13}] [expr {$mid + 0.16}] 1
+    port_label blb m2 [expr {$blb - 0.13}] [expr {$mid - 0.16}] [expr {$blb + 0.13}] [expr {$mid + 0.16}] 2
+    set index 3
+    foreach {name x y} [list sae 1.27 $cell(sense,lane_b) sa_iso 1.27 $cell(sense,lane_a) \
+                            pre_n 1.27 $cell(sense,lane_c) \
+                            rst_n {*}$cell(sense,rst_n) dout {*}$cell(sense,dout)] {
+        port_label $name m1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.1}] $index
+        incr index
+    }
+    port_label vdd m1 0 [expr {$cell(sense,bottom) - 0.13}] $width [expr {$cell(sense,bottom) + 0.13}] 8
+    port_label vss m1 0 [expr {$cell(sense,rail_c) - 0.13}] $width [expr {$cell(sense,rail_c) + 0.13}] 9
+}
+
+# getcell puts a cell's bounding box at the box, so each block carries a fixed one
+# that starts at its lowest point.
+proc finish_block {name bottom} {
+    global cell out_dir
+    property FIXED_BBOX "0 [grid $bottom] [grid $cell(bitcell,width)] 0"
+    set cell($name,bottom) $bottom
+    gds write [file join $out_dir $name.gds]
+}
+
+proc place {name} {
+    global cell
+    box values 0um [grid $cell($name,bottom)] 0um [grid $cell($name,bottom)]
+    getcell $name
+    identify x$name
+}
+
+proc build {} {
+    global cell out_dir
+
+    new_cell ebers_bitcell
+    draw_bitcell
+    property FIXED_BBOX "0 0 [grid $cell(bitcell,width)] [grid $cell(bitcell,height)]"
+    gds write [file join $out_dir ebers_bitcell.gds]
+    puts [format "ebers_bitcell: %.3f x %.3f um" $cell(bitcell,width) $cell(bitcell,height)]
+
+    set cell(array,vss_x) [expr {$cell(bitcell,width) / 2 - 0.4}]
+    set cell(array,vdd_x) [expr {$cell(bitcell,width) / 2 + 0.4}]
+
+    # The periphery blocks share the column's origin.
+    new_cell ebers_precharge
+    draw_precharge
+    finish_block ebers_precharge -3.2
+
+    new_cell ebers_write_driver
+    draw_write_driver
+    finish_block ebers_write_driver [expr {$cell(write,vdd_y) - 0.4}]
+
+    new_cell ebers_sense_amp
+    draw_sense_core
+    draw_sense_logic
+    sense_ports
+    finish_block ebers_sense_amp [expr {$cell(sense,bottom) - 0.6}]
+
+    new_cell ebers_column
+    draw_array
+    place ebers_precharge
+    place ebers_write_driver
+    place ebers_sense_amp
+
+    # vdd strap on down to the precharge and write driver rails
+    set vdd_x $cell(array,vdd_x)
+    vwire m2 $vdd_x -0.2 [expr {$cell(write,vdd_y) - 0.2}] 0.26
+    square via1 $vdd_x $cell(precharge,rail_y) 0.26
+    square via1 $vdd_x $cell(write,vdd_y) 0.26
+
+    # Ports, each on a met1 patch over its block's own wire
+    foreach {name x y} [list pre_n $cell(bitcell,width)/2 $cell(precharge,pad_y) \
+                            din $cell(write,din_x) $cell(write,din_y) \
+                            we_en $cell(bitcell,width)/2 $cell(write,pad_y) \
+                            sae 1.27 $cell(sense,lane_b) sa_iso 1.27 $cell(sense,lane_a) \
+                            rst_n {*}$cell(sense,rst_n) dout {*}$cell(sense,dout)] {
+        set x [expr $x]
+        rect m1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}]
+        port_label $name m1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}] \
+            [expr {17 + [lsearch {pre_n din we_en sae sa_iso rst_n dout} $name]}]
+    }
+    port_label vdd m2 [expr {$vdd_x - 0.15}] 0 [expr {$vdd_x + 0.15}] $cell(array,top) 24
+    port_label vss m2 [expr {$cell(array,vss_x) - 0.15}] 0 [expr {$cell(array,vss_x) + 0.15}] $cell(array,top) 25
+    gds write [file join $out_dir ebers_column.gds]
+}
+
+if {[catch build message]} {
+    puts stderr "ebers_column.tcl: $message"
+    exit 1
+}
+quit -noprompt
