@@ -6,7 +6,7 @@ STIMULUS := build/stimulus/harness.spice $(foreach pattern,$(PATTERNS),build/sti
 
 .PHONY: all controller stimulus sim test signoff clean
 
-all: controller stimulus
+all: controller stimulus layout
 
 controller: build/ebers_ctrl.spice
 
@@ -31,10 +31,13 @@ sim: all
 
 test: all
 	tclsh tests/all.tcl
+	$(MAKE) strip-check
 	signoff run signoff/ebers.toml -j $(SIGNOFF_CORES)
+	signoff run signoff/column.toml -j $(SIGNOFF_CORES)
 
 signoff: all
 	signoff run signoff/ebers.toml -j $(SIGNOFF_CORES)
+	signoff run signoff/column.toml -j $(SIGNOFF_CORES)
 
 clean:
 	rm -rf build
@@ -42,3 +45,42 @@ clean:
 .PHONY: sizing-sweep
 sizing-sweep:
 	tclsh tools/sizing_sweep.tcl
+
+# Column layout
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(foreach cell,ebers_bitcell ebers_precharge ebers_write_driver ebers_sense_amp ebers_column,build/layout/$(cell).gds)
+
+.PHONY: layout strip-check plot-column
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/ebers_column.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ebers_column.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| (tail -20 build/layout/magic.log; exit 1)
+
+strip-check: build/layout/ebers_bitcell.gds
+	tclsh tools/strip_check.tcl build/layout/ebers_bitcell.gds ebers_bitcell
+
+plot-column: doc/plots/column.png
+
+doc/plots/column.png: build/layout/ebers_column.gds tools/plot_column.py
+	mkdir -p doc/plots
+	$(PYTHON_EXE) tools/plot_column.py build/layout/ebers_column.gds $@
+
+# Bit-cell offset sweep and crossings
+
+.PHONY: offset-sweep plot-offset crossings
+
+offset-sweep:
+	tclsh tools/offset_sweep.tcl
+
+plot-offset: doc/plots/offset.png
+
+doc/plots/offset.png: doc/sweeps/offset.csv tools/plot_offset.gp
+	mkdir -p doc/plots
+	gnuplot -e "csv='doc/sweeps/offset.csv'; png='$@'" tools/plot_offset.gp
+
+crossings:
+	tclsh tools/crossings.tcl

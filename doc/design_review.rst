@@ -130,6 +130,125 @@ test or run named. "Runs" says whether that test runs in CI today.
        which is not built.
      - Partly
 
+Review of the first circuit
+---------------------------
+
+The first cut was read as netlists and waveforms, and the plan was changed (read, bit cell,
+budgets, CPU). The change was read once more by a reviewer who had no part in it (F1 to F5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - C1
+     - At ss, 1.62 V, -40 C ``sae`` rose 0.94 ns after the wordline, 0.56 ns of it in the
+       controller's and2 and two inverters.
+     - Costs access time
+     - ``sae = rbl_done AND read_q`` is a NAND2 and an inverter in the control driver, and the
+       controller sends ``read_q``. The replica line and that gate are one budgeted path.
+     - read prints ``replica_to_sense_ns`` (rwl to ``sae``), the stage times and the lowest
+       bit-line level of each read (``bitline_low_readN_mv``) at every corner and mode.
+     - Yes
+   * - C2
+     - ``split_mv`` was ``bl - blb`` at ``sae``, the whole supply, a node the latch never sees.
+     - Row tests nothing
+     - The split is taken between ``sn`` and ``snb`` as ``sae`` crosses 0.2 VDD. The value as
+       ``sae`` reaches 0.8 VDD, where the isolation has closed, is printed beside it
+       (``split_close_mv``).
+     - Rows ``split_run``, ``split_lv``, ``split_read_run``, ``split_read_lv`` (at least 120 mV)
+       on that figure, in march and read.
+     - Yes
+   * - C3
+     - Read energy was taken on word 15 after word 14 with 0.1 fF/um wires. The far word after
+       word 0 holding the inverse data, with wires at 0.19 fF/um, gave 7.09 pJ.
+     - Binding row fails
+     - The read testbench reads word 15 right after word 0, which differs in every address bit
+       and holds the inverse data. Wires outside the column are at 0.19 fF/um. Smaller cell,
+       lighter ``sae``, tail, isolation, write driver and wordline drivers.
+     - Row ``read_energy`` at tt on the extracted column.
+     - Yes
+   * - C4
+     - The cell held 26 and 21 sigma of read and write margin against 6.
+     - Area and energy wasted
+     - The sizing sweep (``make sizing-sweep``) picked 0.84/0.46/0.42x0.18 um, the smallest cell
+       with 8 sigma on both margins at its worst corner and temperature: read 13.0 sigma at sf,
+       85 C, write 8.12 sigma at fs, 85 C.
+     - Sizing sweep, results committed. Rows ``read_margin`` and ``write_margin``.
+     - Rows yes, sweep no
+   * - C5
+     - ``sense_offset`` held the bit lines with sources while the tail was already on.
+     - Figure does not describe the circuit
+     - The testbench precharges the loaded bit lines, lets them float, sets the split through a
+       small coupling capacitor and takes ``sae`` from the control driver's own gate.
+     - Row ``sense_offset`` (sigma at most 20 mV, 50 samples, every corner).
+     - Yes
+   * - C6
+     - With one lobe gone the margin tool printed 0 for both lobes.
+     - Wrong report
+     - The tool finds the surviving stable point and prints its lobe.
+     - Margin tool tests snm-1.11 and snm-1.12 (one lobe gone, the other 8/35 V, both orders).
+     - Yes
+   * - C7
+     - 17,000 lines of generated stimulus were committed.
+     - Waveforms in the tree
+     - ``make`` writes them into ``build/stimulus/``.
+     - None needed
+     - n/a
+   * - C8
+     - At ss the run-mode march left 7.9 mV of restore shortfall and ``rbl_done`` at 5.7% at the
+       next edge, while the configuration's comment called the shortfall a few uV.
+     - Thin margin, wrong comment
+     - Comment mended. The smaller cell and write driver lighten the bit line (see F2).
+     - Rows ``restore_run``, ``replica_idle_run`` at ss.
+     - Yes
+   * - C9
+     - The whole CI took 57 to 65 minutes on six workers.
+     - CI at risk
+     - Per-run options were profiled (see CPU time below). None that kept the figures cut the
+       march by more than a few percent, so the corners, samples and patterns stand and the
+       remaining time is recorded.
+     - The CI run, timed.
+     - Yes
+   * - F1
+     - Ending the wordline from ``rbl_done`` cannot stop the bit lines short of full swing.
+     - Budget would not close
+     - No early wordline end. Bit lines budgeted at full swing.
+     - read prints ``bitline_low_readN_mv`` for each read.
+     - Yes
+   * - F2
+     - With real wire loads the restore at the 4.5 ns minimum low time was estimated at 16 to
+       25 mV.
+     - Own rows fail at legal timing
+     - The smaller cell and a 1.2 um write driver lighten the bit line. The precharge keeps
+       0.84 um.
+     - Rows ``restore_run``, ``restore_lv``, ``replica_idle_run``, ``replica_idle_lv``.
+     - Yes
+   * - F3
+     - The latch gains 1.5 to 3 times between the tail turning on and the isolation closing.
+     - Split row too kind
+     - Split taken as ``sae`` crosses 0.2 VDD, the value at isolation close printed apart.
+     - Split rows, ``sense_offset``.
+     - Yes
+   * - F4
+     - A fast-off gated by the registered read would reopen the row under a reset.
+     - Would break a reset in mid-read
+     - Moot, there is no fast-off.
+     - None
+     - n/a
+   * - F5
+     - 0.25 ns from ``rbl_done`` to ``sae`` needs about 15 fF on ``rbl_done``.
+     - Budget line unreachable
+     - Replica line and ``sae`` gate budgeted as one 0.85 ns path. The NAND2 adds about 5 fF
+       to ``rbl_done``.
+     - read prints ``replica_to_sense_ns`` at every corner.
+     - Yes
+
 CPU time
 --------
 

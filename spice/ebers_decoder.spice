@@ -110,7 +110,7 @@ xload12 rwl vss ebers_decoder_load
 xload13 rwl vss ebers_decoder_load
 xload14 rwl vss ebers_decoder_load
 xload15 rwl vss ebers_decoder_load
-* full array width, as a real wordline
-cwire_rwl rwl vss 11f
+* full array width, as a drawn wordline, 0.96 fF in each column
+cwire_rwl rwl vss 16f
 
 .ends ebers_decoder

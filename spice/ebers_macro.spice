@@ -55,25 +55,10 @@ xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n din_q15 we_en sae sa_iso rst_n dout15 vdd vss ebers_column
 
-* wire loads until the array is drawn
-* Wordlines and column controls cross 16 columns, about 60 um of met1 at
+* wire loads outside the drawn columns
+* The wordlines are drawn in the columns. The column controls cross 16
+* columns and reach back to the control driver, about 60 um of met1 at
 * 0.19 fF/um, the kit's figure for a line between two neighbours.
-cwire_wl0 wl0 vss 11f
-cwire_wl1 wl1 vss 11f
-cwire_wl2 wl2 vss 11f
-cwire_wl3 wl3 vss 11f
-cwire_wl4 wl4 vss 11f
-cwire_wl5 wl5 vss 11f
-cwire_wl6 wl6 vss 11f
-cwire_wl7 wl7 vss 11f
-cwire_wl8 wl8 vss 11f
-cwire_wl9 wl9 vss 11f
-cwire_wl10 wl10 vss 11f
-cwire_wl11 wl11 vss 11f
-cwire_wl12 wl12 vss 11f
-cwire_wl13 wl13 vss 11f
-cwire_wl14 wl14 vss 11f
-cwire_wl15 wl15 vss 11f
 cwire_pre_n  pre_n  vss 12f
 cwire_sae    sae    vss 12f
 cwire_sa_iso sa_iso vss 12f
