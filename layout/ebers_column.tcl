@@ -441,7 +441,7 @@ proc draw_precharge {} {
         poly_pad $x $pad_y
         li_m1 $x $pad_y
     }
-    hwire m1 $pad_y $gate_left $gate_right
+    hwire m1 $pad_y $gate_left $gate_right 0.14
 
     # Bit lines down from the array
     set mid [expr {($pre_top + $pre_bottom) / 2}]
@@ -604,7 +604,7 @@ proc draw_sense_core {} {
     set xc [expr {$width / 2}]
     set sn 0.40
     set snb [expr {$width - $sn}]
-    set sae_x $bl
+    set sae_x 0.2
     set pre_x $xc
 
     set y0 $cell(write,vdd_y)
@@ -628,9 +628,7 @@ proc draw_sense_core {} {
 
     strip p $s1_bottom $iso_w [list [list c $sn] [list g $iso_in $iso_l] [list g $iso_sae $iso_l] [list c $iso_bl]]
     strip p $s2_bottom $iso_w [list [list c $iso_blb] [list g $iso_sae_r $iso_l] [list g $iso_in_r $iso_l] [list c $snb]]
-    vwire poly $iso_in $s1_top $s2_bottom $iso_l
     vwire poly $iso_sae $s1_top $s2_bottom $iso_l
-    vwire poly $iso_sae_r $s1_top $s2_bottom $iso_l
     vwire poly $iso_in_r $s1_top $s2_bottom $iso_l
 
     # sa_iso above, sae below
@@ -639,13 +637,13 @@ proc draw_sense_core {} {
         poly_pad $x $lane_a
         li_m1 $x $lane_a
     }
-    hwire m1 $lane_a $iso_in $iso_in_r
+    hwire m1 $lane_a $iso_in $iso_in_r 0.14
     foreach x [list $iso_sae $iso_sae_r] {
         vwire poly $x $s2_bottom $lane_b $iso_l
         poly_pad $x $lane_b
         li_m1 $x $lane_b
     }
-    hwire m1 $lane_b $sae_x $iso_sae_r
+    hwire m1 $lane_b $sae_x $iso_sae_r 0.14
     m1_m2 $sae_x $lane_b
 
     # Bit lines in over met1
@@ -660,7 +658,7 @@ proc draw_sense_core {} {
     m1_m2 $blb $s2_mid
     vwire m2 $blb $s2_mid 0 0.26
 
-    # Restore: equalize sn | pre_n | snb on a long strip, then the sn and snb
+    # Restore: equalize sn | pre_n | snb, its snb side brought over in li1, then the sn and snb
     # restore devices with pch at their inner ends
     set rs_l $size(xrestore_l)
     set rs_in [expr {$sn + 0.145 + max($rs_l, $size(xrestore_eq_l)) / 2}]
@@ -676,7 +674,8 @@ proc draw_sense_core {} {
     set s4_bottom [expr {$s4_top - $size(xrestore_sn_w)}]
     set lane_c [expr {$s4_bottom - 0.32}]
 
-    strip p $s3_bottom $size(xrestore_eq_w) [list [list c $sn] [list g $rs_in $size(xrestore_eq_l)] [list c $snb]]
+    strip p $s3_bottom $size(xrestore_eq_w) [list [list c $sn] [list g $rs_in $size(xrestore_eq_l)] [list c $pch_l]]
+    hwire li [expr {($s3_top + $s3_bottom) / 2}] $pch_l $snb 0.17
     strip p $s4_bottom $size(xrestore_sn_w) [list [list c $sn] [list g $rs_in $rs_l] [list c $pch_l]]
     strip p $s4_bottom $size(xrestore_snb_w) [list [list c $pch_r] [list g $rs_in_r $rs_l] [list c $snb]]
     vwire poly $rs_in $s3_bottom $lane_c $rs_l
@@ -685,15 +684,14 @@ proc draw_sense_core {} {
         poly_pad $x $lane_c v
         li_m1 $x $lane_c
     }
-    hwire m1 $lane_c $rs_in $rs_in_r
+    hwire m1 $lane_c $rs_in $rs_in_r 0.14
     m1_m2 $pre_x $lane_c
     vwire m2 $pre_x $cell(precharge,pad_y) $lane_c 0.14
     m1_m2 $pre_x $cell(precharge,pad_y)
 
     set s4_mid [expr {($s4_top + $s4_bottom) / 2}]
     li_m2 $pch_l $s4_mid
-    li_m1 $pch_r $s4_mid
-    hwire m1 $s4_mid $pch_l $pch_r
+    hwire li $s4_mid $pch_l $pch_r 0.17
 
     # Restore enable, pch | sae | vdd, under pch
     set en_l $size(xrestore_en_l)
@@ -710,7 +708,7 @@ proc draw_sense_core {} {
     rect poly $pch_l [expr {$lane_d - 0.165}] [expr {$en_gate + $en_l / 2}] [expr {$lane_d + 0.165}]
     poly_pad $pch_l $lane_d v
     li_m1 $pch_l $lane_d
-    hwire m1 $lane_d $sae_x $pch_l
+    hwire m1 $lane_d $sae_x $pch_l 0.14
     m1_m2 $sae_x $lane_d
 
     # vdd rail
@@ -724,8 +722,8 @@ proc draw_sense_core {} {
     set lp_l $size(xlatch_p_l)
     set ln_l $size(xlatch_n_l)
     set latch_l [expr {max($lp_l, $ln_l)}]
-    set gate_l [expr {$xc - 0.52}]
-    set gate_r [expr {$xc + 0.52}]
+    set gate_l [expr {$xc - 0.145 - $latch_l / 2}]
+    set gate_r [expr {$xc + 0.145 + $latch_l / 2}]
     set s6_top [expr {$rail_d - 0.44}]
     set s6_bottom [expr {$s6_top - $size(xlatch_p_w)}]
     set bar_up [expr {$s6_bottom - 0.325}]
@@ -733,10 +731,20 @@ proc draw_sense_core {} {
     set s7_top [expr {$bar_low - 0.28}]
     set s7_bottom [expr {$s7_top - $size(xlatch_n_w)}]
 
-    strip p $s6_bottom $size(xlatch_p_w) [list [list c $sn] [list g $gate_l $lp_l] [list c $xc] \
-        [list g $gate_r $lp_l] [list c $snb]]
-    strip n $s7_bottom $size(xlatch_n_w) [list [list c $sn] [list g $gate_l $ln_l] [list c $xc] \
-        [list g $gate_r $ln_l] [list c $snb]]
+    # Every contact sits next to its gate, so the sn, snb and tail junctions are no
+    # larger than drawn in the schematic. li1 fills across to the sn and snb columns.
+    set p_in [expr {$gate_l - $lp_l / 2 - 0.145}]
+    set n_in [expr {$gate_l - $ln_l / 2 - 0.145}]
+    strip p $s6_bottom $size(xlatch_p_w) [list [list c $p_in] [list g $gate_l $lp_l] [list c $xc] \
+        [list g $gate_r $lp_l] [list c [expr {$width - $p_in}]]]
+    strip n $s7_bottom $size(xlatch_n_w) [list [list c $n_in] [list g $gate_l $ln_l] [list c $xc] \
+        [list g $gate_r $ln_l] [list c [expr {$width - $n_in}]]]
+    foreach {bottom w x} [list $s6_bottom $size(xlatch_p_w) $p_in $s7_bottom $size(xlatch_n_w) $n_in] {
+        set reach [expr {int(floor(max(0, $w / 2 - 0.185) / 0.34 + 1e-6)) * 0.34 + 0.165}]
+        set mid [expr {$bottom + $w / 2}]
+        rect li [expr {$sn - 0.085}] [expr {$mid - $reach}] [expr {$x + 0.085}] [expr {$mid + $reach}]
+        rect li [expr {$width - $x - 0.085}] [expr {$mid - $reach}] [expr {$snb + 0.085}] [expr {$mid + $reach}]
+    }
     vwire li $xc [expr {($s6_top + $s6_bottom) / 2}] $rail_d
     rect nwell -0.05 [expr {$s6_bottom - 0.2}] [expr {$width + 0.05}] [expr {$y0 + 0.2}]
 
@@ -750,28 +758,37 @@ proc draw_sense_core {} {
     hwire li $bar_up $gate_l $snb 0.17
     hwire li $bar_low $sn $gate_r 0.17
 
-    # Tail, tail | sae | vss, sharing the latch's tail column
+    # Tail in two halves, vss | sae | tail | sae | vss, sharing the latch's tail column
     set tail_l $size(xtail_l)
-    set tail_gate [expr {$xc + 0.145 + $tail_l / 2}]
-    set tail_vss [expr {$tail_gate + 0.145 + $tail_l / 2}]
-    set s8_top [expr {$s7_bottom - 0.46}]
-    set s8_bottom [expr {$s8_top - $size(xtail_w)}]
+    set tail_w [expr {$size(xtail_w) / 2}]
+    set tail_step [expr {0.145 + $tail_l / 2}]
+    set tail_gates [list [expr {$xc - $tail_step}] [expr {$xc + $tail_step}]]
+    set tail_vss [list [expr {$xc - 2 * $tail_step}] [expr {$xc + 2 * $tail_step}]]
+    set s8_top [expr {$s7_bottom - 0.47}]
+    set s8_bottom [expr {$s8_top - $tail_w}]
+    set s8_mid [expr {($s8_top + $s8_bottom) / 2}]
     set lane_e [expr {$s8_bottom - 0.275}]
-    strip n $s8_bottom $size(xtail_w) [list [list c $xc] [list g $tail_gate $tail_l] [list c $tail_vss]]
-    vwire li $xc [expr {($s7_top + $s7_bottom) / 2}] [expr {($s8_top + $s8_bottom) / 2}]
-    set tail_pad [expr {$xc - 0.17}]
-    vwire poly $tail_gate $s8_bottom [expr {$lane_e + 0.075}] $tail_l
-    rect poly $tail_pad [expr {$lane_e - 0.165}] [expr {$tail_gate + $tail_l / 2}] [expr {$lane_e + 0.165}]
-    poly_pad $tail_pad $lane_e v
-    li_m1 $tail_pad $lane_e
-    hwire m1 $lane_e $sae_x $tail_pad
+    strip n $s8_bottom $tail_w [list [list c [lindex $tail_vss 0]] [list g [lindex $tail_gates 0] $tail_l] \
+        [list c $xc] [list g [lindex $tail_gates 1] $tail_l] [list c [lindex $tail_vss 1]]]
+    vwire li $xc [expr {($s7_top + $s7_bottom) / 2}] $s8_mid
+    foreach x $tail_gates {
+        vwire poly $x $s8_bottom [expr {$lane_e + 0.075}] $tail_l
+    }
+    rect poly [expr {[lindex $tail_gates 0] - $tail_l / 2}] [expr {$lane_e - 0.165}] \
+        [expr {[lindex $tail_gates 1] + $tail_l / 2}] [expr {$lane_e + 0.165}]
+    poly_pad $xc $lane_e v
+    li_m1 $xc $lane_e
+    hwire m1 $lane_e $sae_x $xc 0.14
     m1_m2 $sae_x $lane_e
 
     # vss rail
     set rail_c [expr {$lane_e - 0.45}]
     hwire m1 $rail_c 0 $width
-    tap p $tail_vss $rail_c
-    vwire li $tail_vss [expr {($s8_top + $s8_bottom) / 2}] $rail_c
+    tap p [lindex $tail_vss 1] $rail_c
+    foreach x $tail_vss {
+        vwire li $x $s8_mid $rail_c
+    }
+    li_m1 [lindex $tail_vss 0] $rail_c
     m1_m3 $cell(array,vss_x) $rail_c
 
     # sae down the left in met2
@@ -801,10 +818,10 @@ proc draw_sense_core {} {
 
 # One row of the output logic between two rails, the strip on the TOP rail's side of
 # type TYPE (n under a vss rail, p under a vdd rail). GATES is a list of {x lane}
-# with pad lane 1 or 2; ITEMS_N and ITEMS_P are the strips' items without the
+# with pad lane 1 to LANES; ITEMS_N and ITEMS_P are the strips' items without the
 # gates. Returns the lane and strip heights, and leaves the bottom rail's height in
 # the dict too.
-proc logic_row {top type wn wp gates items_n items_p} {
+proc logic_row {top type wn wp gates items_n items_p {lanes 3}} {
     global size cell
     set width $cell(bitcell,width)
     set w_a [expr {$type eq "n" ? $wn : $wp}]
@@ -812,8 +829,8 @@ proc logic_row {top type wn wp gates items_n items_p} {
     set a_top [expr {$top - 0.45}]
     set a_bottom [expr {$a_top - $w_a}]
     set lane1 [expr {$a_bottom - 0.32}]
-    set lane2 [expr {$lane1 - 0.54}]
-    set lane3 [expr {$lane2 - 0.5}]
+    set lane2 [expr {$lanes > 1 ? $lane1 - 0.54 : $lane1}]
+    set lane3 [expr {$lanes > 2 ? $lane2 - 0.5 : $lane2}]
     set b_top [expr {$lane3 - 0.32}]
     set b_bottom [expr {$b_top - $w_b}]
     set bottom [expr {$b_bottom - 0.45}]
@@ -841,7 +858,7 @@ proc logic_row {top type wn wp gates items_n items_p} {
     set l_b [expr {$type eq "n" ? $size(gate_pl) : $size(gate_nl)}]
     foreach gate $gates {
         lassign $gate x lane
-        set pad_y [expr {$lane == 1 ? $lane1 : $lane2}]
+        set pad_y [expr {$lane == 1 ? $lane1 : $lane == 2 ? $lane2 : $lane3}]
         vwire poly $x $a_bottom $pad_y $l_a
         vwire poly $x $pad_y $b_top $l_b
         poly_pad $x $pad_y v
@@ -870,10 +887,10 @@ proc to_rail {x from y {tap_type ""}} {
     }
 }
 
-# Output logic: the two sense inverters, the set and reset NAND2s, the NAND2 and
-# NAND3 output latch and the dout buffer, one gate to a row. Signals between rows
-# ride met2 tracks at the left, centre and right of the column, clear of the
-# supply vias on the rails.
+# Output logic: the two sense inverters in one row, the set and reset NAND2s in the
+# next, then the NAND2 and NAND3 output latch and the dout buffer, one gate to a row.
+# Signals between rows ride met2 tracks at the left, centre and right of the column,
+# clear of the supply vias on the rails.
 proc draw_sense_logic {} {
     global size cell
     set width $cell(bitcell,width)
@@ -887,44 +904,90 @@ proc draw_sense_logic {} {
     set d 0.235
     set o 0.34
 
-    # Sense inverters
-    set g [expr {$xc - 0.29}]
+    # Sense inverters side by side under the latch, sn_b | sn | vss or vdd | snb | snb_b.
+    # The outputs cross the pad lane in met1, so sn and snb come in on li1 from the sides.
+    set g_sn [expr {$xc - 0.24}]
+    set g_snb [expr {$xc + 0.24}]
+    set sn_b_x [expr {$xc - 0.48}]
+    set snb_b_x [expr {$xc + 0.48}]
     set top $cell(sense,rail_c)
-    set row [logic_row $top n $size(xsense_wn) $size(xsense_wp) [list [list $g 1]] \
-        [list [list c [expr {$g - $d}]] [list c [expr {$g + $o}]]] \
-        [list [list c [expr {$g - $d}]] [list c [expr {$g + $o}]]]]
+    set inverters [list [list c $sn_b_x] [list c $xc] [list c $snb_b_x]]
+    set row [logic_row $top n $size(xsense_wn) $size(xsense_wp) [list [list $g_sn 1] [list $g_snb 1]] \
+        $inverters $inverters 1]
     dict with row {
         vwire li $sn $top [expr {$lane1 - 0.085}]
-        hwire li $lane1 [expr {$sn - 0.085}] $g 0.17
-        vwire li [expr {$g + $o}] $a_mid $b_mid
-        li_m2 [expr {$g + $o}] $lane3
-        to_rail [expr {$g - $d}] $a_mid $top
-        to_rail [expr {$g - $d}] $b_mid $bottom n
+        hwire li $lane1 [expr {$sn - 0.085}] $g_sn 0.17
+        vwire li $snb $top [expr {$lane1 - 0.085}]
+        hwire li $lane1 $g_snb [expr {$snb + 0.085}] 0.17
+        foreach x [list $sn_b_x $snb_b_x] {
+            li_m1 $x $a_mid
+            li_m1 $x $b_mid
+            vwire m1 $x $a_mid $b_mid 0.14
+        }
+        hwire m1 $b_mid $sn_b_x $xc 0.14
+        m1_m2 $xc $b_mid
+        hwire m1 $b_mid $snb_b_x $right 0.14
+        m1_m2 $right $b_mid
+        to_rail $xc $a_mid $top
+        to_rail $xc $b_mid $bottom n
         m1_m3 $vdd_x $bottom
-        set sn_b_top $lane3
+        set sense_b_top $b_mid
         set top $bottom
     }
 
-    set g [expr {$xc + 0.29}]
-    set row [logic_row $top p $size(xsense_wn) $size(xsense_wp) [list [list $g 1]] \
-        [list [list c [expr {$g - $o}]] [list c [expr {$g + $d}]]] \
-        [list [list c [expr {$g - $o}]] [list c [expr {$g + $d}]]]]
+    # Reset and set NAND2s side by side, sae on the outer gates:
+    # reset_n | sae | sn_b | vss | snb_b | sae | set_n under
+    # vdd | sae | reset_n | sn_b | vdd | snb_b | set_n | sae | vdd.
+    # Each output joins its two contacts in met2, since sae crosses in met1.
+    set a1 [expr {$xc - 0.72}]
+    set b1 [expr {$xc - 0.24}]
+    set b2 [expr {$xc + 0.24}]
+    set a2 [expr {$xc + 0.72}]
+    set far_l [expr {$xc - 0.96}]
+    set far_r [expr {$xc + 0.96}]
+    set p_l [expr {$xc - 0.48}]
+    set p_r [expr {$xc + 0.48}]
+    set row [logic_row $top p $size(xset_wn) $size(xset_wp) \
+        [list [list $a1 2] [list $b1 3] [list $b2 1] [list $a2 2]] \
+        [list [list c $far_l] [list c $xc] [list c $far_r]] \
+        [list [list c $far_l] [list c $p_l] [list c $xc] [list c $p_r] [list c $far_r]]]
     dict with row {
-        vwire li $snb $cell(sense,rail_c) [expr {$lane1 - 0.085}]
-        hwire li $lane1 $g [expr {$snb + 0.085}] 0.17
-        vwire li [expr {$g - $o}] $a_mid $b_mid
-        li_m1 [expr {$g - $o}] $lane3
-        hwire m1 $lane3 [expr {$g - $o}] $right
-        m1_m2 $right $lane3
-        to_rail [expr {$g + $d}] $a_mid $top
-        to_rail [expr {$g + $d}] $b_mid $bottom p
+        li_m1 $a1 $lane2
+        li_m1 $a2 $lane2
+        set sae_x $cell(sense,sae_x)
+        hwire m1 $lane2 $sae_x $a1
+        hwire m1 $lane2 $a1 $a2 0.14
+        m1_m2 $sae_x $lane2
+        vwire m2 $sae_x $cell(sense,lane_e) $lane2 0.14
+        li_m1 $b1 $lane3
+        hwire m1 $lane3 $b1 $xc 0.14
+        m1_m2 $xc $lane3
+        vwire m2 $xc $sense_b_top $lane3 0.14
+        li_m1 $b2 $lane1
+        hwire m1 $lane1 $b2 $right 0.14
+        m1_m2 $right $lane1
+        vwire m2 $right $sense_b_top $lane1 0.14
+        foreach {p_x n_x track} [list $p_l $far_l $xc $p_r $far_r $right] {
+            li_m2 $p_x $p_mid
+            li_m2 $n_x $n_mid
+            vwire m2 $p_x $p_mid $n_mid 0.14
+            # The run overhangs its ends by half a track so the corners stay square.
+            set ends [lsort -real [list $n_x $p_x $track]]
+            hwire m2 $n_mid [expr {[lindex $ends 0] - 0.07}] [expr {[lindex $ends end] + 0.07}] 0.14
+        }
+        set reset_n_top $n_mid
+        set set_n_top $n_mid
+        foreach x [list $far_l $far_r] {
+            to_rail $x $p_mid $top
+        }
+        vwire li $xc $p_mid $top
+        to_rail $xc $n_mid $bottom p
         m1_m3 $vss_x $bottom
-        set snb_b_top $lane3
         set top $bottom
     }
 
-    # Set and reset NAND2s: y | a | b | vss under y | a | vdd | b | y
-    # The far contact sits 0.335 from b, so it lands on the sense inverter's supply tap.
+    # Output latch rows: y | a | b | vss under y | a | vdd | b | y
+    # The far contact sits 0.335 from b, so it lands on the row's supply tap.
     set xa [expr {$xc - 0.29}]
     set xb [expr {$xa + 0.48}]
     set y_x [expr {$xa - $o}]
@@ -933,63 +996,16 @@ proc draw_sense_logic {} {
     set nand_n [list [list c $y_x] [list c $end_x]]
     set nand_p [list [list c $y_x] [list c $vdd_mid] [list c $end_x]]
 
-    set row [logic_row $top n $size(xset_wn) $size(xset_wp) [list [list $xa 1] [list $xb 1]] $nand_n $nand_p]
-    dict with row {
-        vwire li $y_x $a_mid $b_mid
-        li_m1 $xa $lane1
-        hwire m1 $lane1 $left $xa
-        m1_m2 $left $lane1
-        li_m1 $xb $lane1
-        hwire m1 $lane1 $xb $right
-        m1_m2 $right $lane1
-        vwire m2 $right $snb_b_top $lane1 0.14
-        li_m1 $y_x $lane3
-        hwire m1 $lane3 $y_x $right
-        m1_m2 $right $lane3
-        set set_n_top $lane3
-        li_m1 $y_x $p_mid
-        li_m1 $end_x $p_mid
-        hwire m1 $p_mid $y_x $end_x
-        to_rail $end_x $n_mid $top
-        to_rail $vdd_mid $p_mid $bottom n
-        m1_m3 $vdd_x $bottom
-        set top $bottom
-    }
-
-    set row [logic_row $top p $size(xreset_wn) $size(xreset_wp) [list [list $xa 1] [list $xb 2]] $nand_n $nand_p]
-    dict with row {
-        vwire li $y_x $a_mid $b_mid
-        li_m1 $xa $lane1
-        hwire m1 $lane1 $left $xa
-        m1_m2 $left $lane1
-        vwire m2 $left $cell(sense,lane_e) $lane1 0.14
-        li_m1 $xb $lane2
-        hwire m1 $lane2 $xc $xb
-        m1_m2 $xc $lane2
-        vwire m2 $xc $sn_b_top $lane2 0.14
-        li_m1 $y_x $lane3
-        hwire m1 $lane3 $y_x $xc
-        m1_m2 $xc $lane3
-        set reset_n_top $lane3
-        li_m1 $y_x $p_mid
-        li_m1 $end_x $p_mid
-        hwire m1 $p_mid $y_x $end_x
-        to_rail $end_x $n_mid $bottom p
-        to_rail $vdd_mid $p_mid $top
-        m1_m3 $vss_x $bottom
-        set top $bottom
-    }
-
     # Output latch, NAND2 for q
     set row [logic_row $top n $size(xlatch_q_wn) $size(xlatch_q_wp) [list [list $xa 1] [list $xb 2]] $nand_n $nand_p]
     dict with row {
         vwire li $y_x $a_mid $b_mid
         li_m1 $xa $lane1
-        hwire m1 $lane1 $xa $right
+        hwire m1 $lane1 $xa $right 0.14
         m1_m2 $right $lane1
         vwire m2 $right $set_n_top $lane1 0.14
         li_m1 $xb $lane2
-        hwire m1 $lane2 $xb $right
+        hwire m1 $lane2 $xb $right 0.14
         m1_m2 $right $lane2
         set qb_top $lane2
         li_m1 $y_x $lane3
@@ -998,21 +1014,22 @@ proc draw_sense_logic {} {
         set q_top $lane3
         li_m1 $y_x $p_mid
         li_m1 $end_x $p_mid
-        hwire m1 $p_mid $y_x $end_x
+        hwire m1 $p_mid $y_x $end_x 0.14
         to_rail $end_x $n_mid $top
         to_rail $vdd_mid $p_mid $bottom n
         m1_m3 $vdd_x $bottom
         set top $bottom
     }
 
-    # NAND3 for qb, rst_n on c: y | a | b | c | vss under y | a | vdd | b | y | c | vdd
-    set xa3 $xa
-    set xb3 [expr {$xa3 + 0.48}]
-    set xc3 [expr {$xb3 + 0.48}]
-    set y3_x [expr {$xa3 - $o}]
-    set vdd_a [expr {$xa3 + 0.24}]
-    set y_mid [expr {$xb3 + 0.24}]
-    set end3 [expr {$xc3 + $d}]
+    # NAND3 for qb, rst_n on c: vss | c | b | a | y under vdd | c | y | b | vdd | a | y,
+    # its output on the right next to the qb track
+    set xa3 [expr {$width - $xa}]
+    set xb3 [expr {$xa3 - 0.48}]
+    set xc3 [expr {$xb3 - 0.48}]
+    set y3_x [expr {$xa3 + $o}]
+    set vdd_a [expr {$xa3 - 0.24}]
+    set y_mid [expr {$xb3 - 0.24}]
+    set end3 [expr {$xc3 - $d}]
     set row [logic_row $top p $size(xlatch_qb_wn) $size(xlatch_qb_wp) \
         [list [list $xa3 1] [list $xb3 2] [list $xc3 1]] \
         [list [list c $y3_x] [list c $end3]] \
@@ -1020,11 +1037,11 @@ proc draw_sense_logic {} {
     dict with row {
         vwire li $y3_x $a_mid $b_mid
         li_m1 $xa3 $lane1
-        hwire m1 $lane1 $xa3 $xc
+        hwire m1 $lane1 $xa3 $xc 0.14
         m1_m2 $xc $lane1
         vwire m2 $xc $reset_n_top $lane1 0.14
         li_m1 $xb3 $lane2
-        hwire m1 $lane2 $left $xb3
+        hwire m1 $lane2 $left $xb3 0.14
         m1_m2 $left $lane2
         vwire m2 $left $q_top $lane2 0.14
         li_m1 $xc3 $lane1
@@ -1035,8 +1052,9 @@ proc draw_sense_logic {} {
         m1_m2 $right $lane3
         li_m1 $y3_x $p_mid
         li_m1 $y_mid $p_mid
-        hwire m1 $p_mid $y3_x $y_mid
-        to_rail $vdd_a $p_mid $top
+        hwire m1 $p_mid $y3_x $y_mid 0.14
+        # vdd_a reaches the rail on the tap li1 of the row above.
+        vwire li $vdd_a $p_mid $top
         to_rail $end3 $p_mid $top
         to_rail $end3 $n_mid $bottom p
         m1_m3 $vss_x $bottom
@@ -1053,7 +1071,7 @@ proc draw_sense_logic {} {
     dict with row {
         vwire li [expr {$g - $o}] $a_mid $b_mid
         li_m1 $g $lane1
-        hwire m1 $lane1 $g $right
+        hwire m1 $lane1 $g $right 0.14
         m1_m2 $right $lane1
         vwire m2 $right $qb_bottom $lane1 0.14
         li_m1 [expr {$g - $o}] $lane3
