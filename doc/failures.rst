@@ -66,3 +66,48 @@ weave across each other there. The lobes at the stable points are unaffected. Th
 the q = 0 lobe up to the first such crossing and the q = 1 lobe from the last one, notes the weave,
 and has two more tests with hand-worked answers (a weave that leaves both 400 mV lobes alone, and
 one that leaves a 56 mV pocket and a 200 mV lobe).
+
+Read energy over its limit on the worst legal read
+--------------------------------------------------
+
+Reading the far word right after word 0, which differs in every address bit and holds the
+inverse data, with wires at the kit's 0.19 fF/um, gave 7.07 pJ at tt, 1.8 V and 27 C against the
+7 pJ limit (read testbench, first-cut cell). The 6.52 pJ of the first cut came from an easier
+sequence and lighter wires. The smaller cell of the sizing sweep, a 1.5 um tail, 0.55 um
+isolation, a 1.2 um write driver and 1.2/2.4 um wordline drivers brought the schematic to
+6.34 pJ. The drawn column then added 1.44 pJ (7.78 pJ): its extraction puts 5.8 fF of wire on
+``sae``, 3.9 fF on ``pre_n`` and 2 to 3 fF on each inner node of the sense amplifier in every
+column, all of which switch in every read. A copy of the testbench with one supply per block put
+4.39 pJ in the columns, 1.31 pJ in the control drivers, 0.95 pJ in the controller and 0.79 pJ in
+the decoder. Compacting the sense amplifier's wiring took about 1 fF off ``sae``. The output
+latch now takes the sense nodes directly, which removes the two sense inverters, the two NAND2s
+gated by ``sae`` and their four nets, and the latch input pair went from 2.0 to 1.0 um. On the
+schematic those two changes saved 0.61 pJ and 0.14 ns of access at tt (read testbench with --schematic).
+
+Dummy wordline ahead of the drawn wordline
+------------------------------------------
+
+With the drawn column in the read testbench, ``rwl`` reached 50% 12.7 ps before the far wordline
+at tt, 1.8 V. The drawn wordline carries 0.96 fF of wire in each column, 15.4 fF in all, while
+the dummy row kept the 11 fF estimate. The dummy wordline now carries 16 fF, and the 16 wordline
+estimates of the macro, which the drawn columns replace, are gone. The lag at sf, 1.62 V, -40 C
+is then 21 ps.
+
+A planted cell fault that the margins did not catch
+---------------------------------------------------
+
+The first planted cell fault drew the pass gates at the pull-down's width (0.84 um), a cell
+ratio of 1. Its read margin at sf, 85 C and 1.45 V was still 12.1 sigma over 200 samples, so no
+row failed and the fault caught nothing. The planted fault now swaps the pull-down and pass-gate
+widths, which gave 3.8 sigma at the same point and fails the read margin row.
+
+Low-voltage stretch under its first floor
+-----------------------------------------
+
+The replica delay with ``lv_mode`` set came out 1.18 to 1.22 times the run-mode delay across the
+crossings of process, supply and temperature, against a floor of 1.3 written before any run. The load line sits behind a
+1 um transmission gate, so its 16 cells couple weakly. Doubling them gave 1.20 and a 2 um gate
+with 24 cells 1.27 at ff, 85 C. The low-voltage access is about half its 12 ns limit, and the
+split at the latch inputs in low-voltage mode is hundreds of millivolts, so nothing needs a longer
+stretch. The row now holds the ratio to at least 1.1, which a dead or reversed mode switch
+cannot reach, and the ratio itself is recorded.

@@ -32,19 +32,13 @@ set size(xrestore_snb_w) 0.42
 set size(xrestore_l) 0.15
 set size(xrestore_eq_w) 0.42
 set size(xrestore_eq_l) 0.15
-set size(xlatch_n_w) 2.0
+set size(xlatch_n_w) 1.0
 set size(xlatch_n_l) 0.3
 set size(xlatch_p_w) 1.0
 set size(xlatch_p_l) 0.15
 set size(xtail_w) 1.5
 set size(xtail_l) 0.15
-set size(xsense_wn) 0.42
-set size(xsense_wp) 0.42
-set size(xset_wn) 0.6
-set size(xset_wp) 0.42
-set size(xreset_wn) 0.6
-set size(xreset_wp) 0.42
-set size(xlatch_q_wn) 0.84
+set size(xlatch_q_wn) 1.26
 set size(xlatch_q_wp) 0.42
 set size(xlatch_qb_wn) 1.26
 set size(xlatch_qb_wp) 0.42
@@ -791,8 +785,8 @@ proc draw_sense_core {} {
     li_m1 [lindex $tail_vss 0] $rail_c
     m1_m3 $cell(array,vss_x) $rail_c
 
-    # sae down the left in met2
-    vwire m2 $sae_x $lane_b $rail_c 0.14
+    # sae down the left in met2, ending at the tail
+    vwire m2 $sae_x $lane_b $lane_e 0.14
 
     # Supplies in met3 from the write driver's rails
     set vss_x $cell(array,vss_x)
@@ -813,7 +807,6 @@ proc draw_sense_core {} {
     }
     set cell(sense,sn) $sn
     set cell(sense,snb) $snb
-    set cell(sense,sae_x) $sae_x
 }
 
 # One row of the output logic between two rails, the strip on the TOP rail's side of
@@ -887,10 +880,10 @@ proc to_rail {x from y {tap_type ""}} {
     }
 }
 
-# Output logic: the two sense inverters in one row, the set and reset NAND2s in the
-# next, then the NAND2 and NAND3 output latch and the dout buffer, one gate to a row.
-# Signals between rows ride met2 tracks at the left, centre and right of the column,
-# clear of the supply vias on the rails.
+# Output logic: the NAND2 and NAND3 output latch, set and reset straight from the
+# sense nodes, then the dout buffer, one gate to a row. Signals between rows ride
+# met2 tracks at the left, centre and right of the column, clear of the supply vias
+# on the rails.
 proc draw_sense_logic {} {
     global size cell
     set width $cell(bitcell,width)
@@ -901,90 +894,19 @@ proc draw_sense_logic {} {
     set snb $cell(sense,snb)
     set vss_x $cell(array,vss_x)
     set vdd_x $cell(array,vdd_x)
+    set rail $cell(sense,rail_c)
     set d 0.235
     set o 0.34
 
-    # Sense inverters side by side under the latch, sn_b | sn | vss or vdd | snb | snb_b.
-    # The outputs cross the pad lane in met1, so sn and snb come in on li1 from the sides.
-    set g_sn [expr {$xc - 0.24}]
-    set g_snb [expr {$xc + 0.24}]
-    set sn_b_x [expr {$xc - 0.48}]
-    set snb_b_x [expr {$xc + 0.48}]
-    set top $cell(sense,rail_c)
-    set inverters [list [list c $sn_b_x] [list c $xc] [list c $snb_b_x]]
-    set row [logic_row $top n $size(xsense_wn) $size(xsense_wp) [list [list $g_sn 1] [list $g_snb 1]] \
-        $inverters $inverters 1]
-    dict with row {
-        vwire li $sn $top [expr {$lane1 - 0.085}]
-        hwire li $lane1 [expr {$sn - 0.085}] $g_sn 0.17
-        vwire li $snb $top [expr {$lane1 - 0.085}]
-        hwire li $lane1 $g_snb [expr {$snb + 0.085}] 0.17
-        foreach x [list $sn_b_x $snb_b_x] {
-            li_m1 $x $a_mid
-            li_m1 $x $b_mid
-            vwire m1 $x $a_mid $b_mid 0.14
-        }
-        hwire m1 $b_mid $sn_b_x $xc 0.14
-        m1_m2 $xc $b_mid
-        hwire m1 $b_mid $snb_b_x $right 0.14
-        m1_m2 $right $b_mid
-        to_rail $xc $a_mid $top
-        to_rail $xc $b_mid $bottom n
-        m1_m3 $vdd_x $bottom
-        set sense_b_top $b_mid
-        set top $bottom
-    }
-
-    # Reset and set NAND2s side by side, sae on the outer gates:
-    # reset_n | sae | sn_b | vss | snb_b | sae | set_n under
-    # vdd | sae | reset_n | sn_b | vdd | snb_b | set_n | sae | vdd.
-    # Each output joins its two contacts in met2, since sae crosses in met1.
-    set a1 [expr {$xc - 0.72}]
-    set b1 [expr {$xc - 0.24}]
-    set b2 [expr {$xc + 0.24}]
-    set a2 [expr {$xc + 0.72}]
-    set far_l [expr {$xc - 0.96}]
-    set far_r [expr {$xc + 0.96}]
-    set p_l [expr {$xc - 0.48}]
-    set p_r [expr {$xc + 0.48}]
-    set row [logic_row $top p $size(xset_wn) $size(xset_wp) \
-        [list [list $a1 2] [list $b1 3] [list $b2 1] [list $a2 2]] \
-        [list [list c $far_l] [list c $xc] [list c $far_r]] \
-        [list [list c $far_l] [list c $p_l] [list c $xc] [list c $p_r] [list c $far_r]]]
-    dict with row {
-        li_m1 $a1 $lane2
-        li_m1 $a2 $lane2
-        set sae_x $cell(sense,sae_x)
-        hwire m1 $lane2 $sae_x $a1
-        hwire m1 $lane2 $a1 $a2 0.14
-        m1_m2 $sae_x $lane2
-        vwire m2 $sae_x $cell(sense,lane_e) $lane2 0.14
-        li_m1 $b1 $lane3
-        hwire m1 $lane3 $b1 $xc 0.14
-        m1_m2 $xc $lane3
-        vwire m2 $xc $sense_b_top $lane3 0.14
-        li_m1 $b2 $lane1
-        hwire m1 $lane1 $b2 $right 0.14
-        m1_m2 $right $lane1
-        vwire m2 $right $sense_b_top $lane1 0.14
-        foreach {p_x n_x track} [list $p_l $far_l $xc $p_r $far_r $right] {
-            li_m2 $p_x $p_mid
-            li_m2 $n_x $n_mid
-            vwire m2 $p_x $p_mid $n_mid 0.14
-            # The run overhangs its ends by half a track so the corners stay square.
-            set ends [lsort -real [list $n_x $p_x $track]]
-            hwire m2 $n_mid [expr {[lindex $ends 0] - 0.07}] [expr {[lindex $ends end] + 0.07}] 0.14
-        }
-        set reset_n_top $n_mid
-        set set_n_top $n_mid
-        foreach x [list $far_l $far_r] {
-            to_rail $x $p_mid $top
-        }
-        vwire li $xc $p_mid $top
-        to_rail $xc $n_mid $bottom p
-        m1_m3 $vss_x $bottom
-        set top $bottom
-    }
+    # sn over to the centre track in li1 just under the vss rail. The NAND2 row sits
+    # 0.05 um lower than usual so the run clears its output contacts.
+    set sn_y [expr {$rail - 0.34}]
+    set sn_via [expr {$rail - 0.45}]
+    vwire li $sn $rail $sn_y
+    hwire li $sn_y [expr {$sn - 0.085}] [expr {$xc + 0.085}] 0.17
+    vwire li $xc $sn_y $sn_via
+    li_m2 $xc $sn_via
+    set top [expr {$rail - 0.05}]
 
     # Output latch rows: y | a | b | vss under y | a | vdd | b | y
     # The far contact sits 0.335 from b, so it lands on the row's supply tap.
@@ -1000,10 +922,10 @@ proc draw_sense_logic {} {
     set row [logic_row $top n $size(xlatch_q_wn) $size(xlatch_q_wp) [list [list $xa 1] [list $xb 2]] $nand_n $nand_p]
     dict with row {
         vwire li $y_x $a_mid $b_mid
+        vwire li $snb $rail $lane1
+        li_m1 $snb $lane1
         li_m1 $xa $lane1
-        hwire m1 $lane1 $xa $right 0.14
-        m1_m2 $right $lane1
-        vwire m2 $right $set_n_top $lane1 0.14
+        hwire m1 $lane1 $xa $snb 0.14
         li_m1 $xb $lane2
         hwire m1 $lane2 $xb $right 0.14
         m1_m2 $right $lane2
@@ -1015,7 +937,7 @@ proc draw_sense_logic {} {
         li_m1 $y_x $p_mid
         li_m1 $end_x $p_mid
         hwire m1 $p_mid $y_x $end_x 0.14
-        to_rail $end_x $n_mid $top
+        to_rail $end_x $n_mid $rail
         to_rail $vdd_mid $p_mid $bottom n
         m1_m3 $vdd_x $bottom
         set top $bottom
@@ -1039,7 +961,7 @@ proc draw_sense_logic {} {
         li_m1 $xa3 $lane1
         hwire m1 $lane1 $xa3 $xc 0.14
         m1_m2 $xc $lane1
-        vwire m2 $xc $reset_n_top $lane1 0.14
+        vwire m2 $xc $sn_via $lane1 0.14
         li_m1 $xb3 $lane2
         hwire m1 $lane2 $left $xb3 0.14
         m1_m2 $left $lane2

@@ -21,26 +21,21 @@ xrestore_snb snb   pre_n pch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 a
 xrestore_eq  sn    pre_n snb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cross-coupled latch
-* input pair 2/0.3, measured offset sigma 7.5 mV at tt, side by side in one orientation
-xlatch_n_sn  sn  snb tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xlatch_n_snb snb sn  tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.3 pd=4.58 ps=2.3
+* input pair 1/0.3, side by side in one orientation, for an offset sigma near 10 mV
+xlatch_n_sn  sn  snb tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.15 pd=2.58 ps=1.3
+xlatch_n_snb snb sn  tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xlatch_p_sn  sn  snb vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_p_snb snb sn  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail, 1.5 um keeps sae light, and dout still settles 0.6 ns after sae at ss
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.3 as=0.44 pd=2.6 ps=3.58
 
-* equal, small loads on both sense nodes
-xsense_sn  sn  sn_b  vdd vss ebers_inv wn=0.42 wp=0.42
-xsense_snb snb snb_b vdd vss ebers_inv wn=0.42 wp=0.42
-
-* set and reset, only while sae is high, narrow since sae drives 32 of them
-xset   sae snb_b set_n   vdd vss ebers_nand2 wn=0.6 wp=0.42
-xreset sae sn_b  reset_n vdd vss ebers_nand2 wn=0.6 wp=0.42
-
-* output latch, rst_n forces dout to 0
-xlatch_q  set_n qb q            vdd vss ebers_nand2 wn=0.84 wp=0.42
-xlatch_qb reset_n q rst_n qb    vdd vss ebers_nand3 wn=1.26 wp=0.42
+* output latch, set by snb low and reset by sn low, rst_n forces dout to 0
+* The sense nodes drive it directly. Only the falling bit line's node can drop, so the
+* latch takes the right value as the node follows its bit line and the sense latch
+* confirms it. Both inputs see the same 1.26/0.42 um gate.
+xlatch_q  snb qb q          vdd vss ebers_nand2 wn=1.26 wp=0.42
+xlatch_qb sn q rst_n qb     vdd vss ebers_nand3 wn=1.26 wp=0.42
 
 * output buffer, drives a flop input and 10 fF of wire
 xdout qb dout vdd vss ebers_inv wn=1.0 wp=2.0
