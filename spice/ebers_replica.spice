@@ -14,7 +14,9 @@ xpre rbl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.15 pd=2
 
 * replica column
 * two cells pull, so the detector trips near VDD/2 while a real bit line
-* has lost about a quarter of VDD, and the line's fall dominates the delay
+* has lost about a quarter of VDD
+* At 1.45 V the detector inverters take most of the replica delay, so the
+* low-voltage load line stretches it by only about a fifth.
 xpull0 rbl rwl vdd vss ebers_replica_cell
 xpull1 rbl rwl vdd vss ebers_replica_cell
 * the other 14 rows load the line like a real column
