@@ -1,6 +1,7 @@
 # EBERS build and checks
 
 SIGNOFF_CORES ?= 6
+COLUMN_CORES ?= 2
 PATTERNS := march address read standby power_up
 STIMULUS := build/stimulus/harness.spice $(foreach pattern,$(PATTERNS),build/stimulus/$(pattern).spice)
 
@@ -32,12 +33,16 @@ sim: all
 test: all
 	tclsh tests/all.tcl
 	$(MAKE) strip-check
-	signoff run signoff/ebers.toml -j $(SIGNOFF_CORES)
-	signoff run signoff/column.toml -j $(SIGNOFF_CORES)
+	$(MAKE) signoff
 
+# The column's small runs share the machine with the macro's, and its log is
+# printed once the macro's run has ended.
 signoff: all
-	signoff run signoff/ebers.toml -j $(SIGNOFF_CORES)
-	signoff run signoff/column.toml -j $(SIGNOFF_CORES)
+	signoff run signoff/column.toml -j $(COLUMN_CORES) > build/column_signoff.log 2>&1 & column=$$!; \
+	signoff run signoff/ebers.toml -j $(SIGNOFF_CORES); ebers=$$?; \
+	wait $$column; column=$$?; \
+	cat build/column_signoff.log; \
+	test $$ebers -eq 0 && test $$column -eq 0
 
 clean:
 	rm -rf build
