@@ -898,14 +898,14 @@ proc draw_sense_logic {} {
     set d 0.235
     set o 0.34
 
-    # sn over to the centre track in li1 just under the vss rail. The NAND2 row sits
+    # sn over to the left track in li1 just under the vss rail. The NAND2 row sits
     # 0.05 um lower than usual so the run clears its output contacts.
     set sn_y [expr {$rail - 0.34}]
     set sn_via [expr {$rail - 0.45}]
     vwire li $sn $rail $sn_y
-    hwire li $sn_y [expr {$sn - 0.085}] [expr {$xc + 0.085}] 0.17
-    vwire li $xc $sn_y $sn_via
-    li_m2 $xc $sn_via
+    hwire li $sn_y [expr {$left - 0.085}] [expr {$sn + 0.085}] 0.17
+    vwire li $left $sn_y $sn_via
+    li_m2 $left $sn_via
     set top [expr {$rail - 0.05}]
 
     # Output latch rows: y | a | b | vss under y | a | vdd | b | y
@@ -919,20 +919,18 @@ proc draw_sense_logic {} {
     set nand_p [list [list c $y_x] [list c $vdd_mid] [list c $end_x]]
 
     # Output latch, NAND2 for q
-    set row [logic_row $top n $size(xlatch_q_wn) $size(xlatch_q_wp) [list [list $xa 1] [list $xb 2]] $nand_n $nand_p]
+    set row [logic_row $top n $size(xlatch_q_wn) $size(xlatch_q_wp) [list [list $xa 2] [list $xb 1]] $nand_n $nand_p]
     dict with row {
         vwire li $y_x $a_mid $b_mid
         vwire li $snb $rail $lane1
-        li_m1 $snb $lane1
-        li_m1 $xa $lane1
-        hwire m1 $lane1 $xa $snb 0.14
-        li_m1 $xb $lane2
-        hwire m1 $lane2 $xb $right 0.14
+        hwire li $lane1 [expr {$xb - 0.085}] [expr {$snb + 0.085}] 0.17
+        li_m1 $xa $lane2
+        hwire m1 $lane2 $xa $right 0.14
         m1_m2 $right $lane2
         set qb_top $lane2
         li_m1 $y_x $lane3
-        hwire m1 $lane3 $left $y_x
-        m1_m2 $left $lane3
+        hwire m1 $lane3 $y_x $xc 0.14
+        m1_m2 $xc $lane3
         set q_top $lane3
         li_m1 $y_x $p_mid
         li_m1 $end_x $p_mid
@@ -943,8 +941,8 @@ proc draw_sense_logic {} {
         set top $bottom
     }
 
-    # NAND3 for qb, rst_n on c: vss | c | b | a | y under vdd | c | y | b | vdd | a | y,
-    # its output on the right next to the qb track
+    # NAND3 for qb, sn on c and rst_n on b: vss | c | b | a | y under
+    # vdd | c | y | b | vdd | a | y, its output on the right next to the qb track
     set xa3 [expr {$width - $xa}]
     set xb3 [expr {$xa3 - 0.48}]
     set xc3 [expr {$xb3 - 0.48}]
@@ -953,20 +951,24 @@ proc draw_sense_logic {} {
     set y_mid [expr {$xb3 - 0.24}]
     set end3 [expr {$xc3 - $d}]
     set row [logic_row $top p $size(xlatch_qb_wn) $size(xlatch_qb_wp) \
-        [list [list $xa3 1] [list $xb3 2] [list $xc3 1]] \
+        [list [list $xa3 2] [list $xb3 1] [list $xc3 2]] \
         [list [list c $y3_x] [list c $end3]] \
         [list [list c $y3_x] [list c $vdd_a] [list c $y_mid] [list c $end3]]]
     dict with row {
         vwire li $y3_x $a_mid $b_mid
-        li_m1 $xa3 $lane1
-        hwire m1 $lane1 $xa3 $xc 0.14
-        m1_m2 $xc $lane1
-        vwire m2 $xc $sn_via $lane1 0.14
-        li_m1 $xb3 $lane2
-        hwire m1 $lane2 $left $xb3 0.14
+        li_m1 $xa3 $lane2
+        hwire m1 $lane2 $xc $xa3 0.14
+        m1_m2 $xc $lane2
+        vwire m2 $xc $q_top $lane2 0.14
+        li_m1 $xc3 $lane2
+        hwire m1 $lane2 $left $xc3
         m1_m2 $left $lane2
-        vwire m2 $left $q_top $lane2 0.14
-        li_m1 $xc3 $lane1
+        vwire m2 $left $sn_via $lane2 0.14
+
+        # The rst_n port keeps its place over the c gate and runs over to b.
+        rect m1 [expr {$xc3 - 0.17}] [expr {$lane1 - 0.13}] [expr {$xc3 + 0.17}] [expr {$lane1 + 0.13}]
+        li_m1 $xb3 $lane1
+        hwire m1 $lane1 $xc3 $xb3 0.14
         set rst_n_y $lane1
         set rst_n_x $xc3
         li_m1 $y3_x $lane3

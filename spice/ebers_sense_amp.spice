@@ -33,9 +33,11 @@ xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.3 as=0.44 pd=2.
 * output latch, set by snb low and reset by sn low, rst_n forces dout to 0
 * The sense nodes drive it directly. Only the falling bit line's node can drop, so the
 * latch takes the right value as the node follows its bit line and the sense latch
-* confirms it. Both inputs see the same 1.26/0.42 um gate.
-xlatch_q  snb qb q          vdd vss ebers_nand2 wn=1.26 wp=0.42
-xlatch_qb sn q rst_n qb     vdd vss ebers_nand3 wn=1.26 wp=0.42
+* confirms it. Each sense node drives the bottom NMOS of its stack, 1.26/0.42 um on
+* both sides. On the top input the gate load followed the latch's stored state and
+* gave the sense latch a 39 mV systematic offset at ss.
+xlatch_q  qb snb q          vdd vss ebers_nand2 wn=1.26 wp=0.42
+xlatch_qb q rst_n sn qb     vdd vss ebers_nand3 wn=1.26 wp=0.42
 
 * output buffer, drives a flop input and 10 fF of wire
 xdout qb dout vdd vss ebers_inv wn=1.0 wp=2.0
