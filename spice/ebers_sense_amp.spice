@@ -21,7 +21,7 @@ xrestore_snb snb   pre_n pch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 a
 xrestore_eq  sn    pre_n snb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cross-coupled latch
-* input pair 1/0.3, side by side in one orientation, for an offset sigma near 10 mV
+* input pair 1/0.3, side by side in one orientation, offset sigma 14 mV at ss
 xlatch_n_sn  sn  snb tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xlatch_n_snb snb sn  tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xlatch_p_sn  sn  snb vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

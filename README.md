@@ -22,14 +22,15 @@ with their extracted layout.
  +-v--------------------------+ addr_q, wl_en  +-----------------------+ |
  | ebers_ctrl                 |--------------->| ebers_decoder         | |
  | flops, start/stop toggles, |                | 2+2 NAND predecode,   |==> wl[15:0]
- | sae = rbl_done & read      |                | NAND3 rows, drivers,  |
+ | read_q, pre_n, sa_iso,     |                | NAND3 rows, drivers,  |
  |                            |<---- rwl ------| dummy row             |--> rwl
  |                            |<-- rbl_done -- ebers_replica (rwl, lv_mode) <--+
- +----------------------------+ pre_n sae sa_iso we_en din_q[15:0]
-              |  ebers_control_driver
+ +----------------------------+ pre_n read_q sa_iso we_en din_q[15:0]
+              |  ebers_control_driver: sae = rbl_done AND read_q
               v
    16 x ebers_column: 16 x ebers_bitcell on bl/blb, ebers_precharge,
-   ebers_write_driver, ebers_sense_amp (PMOS isolation, NAND output latch)
+   ebers_write_driver, ebers_sense_amp (PMOS isolation, NAND output latch),
+   drawn in Magic and simulated as its extracted netlist
               |
           dout[15:0]
 ```
@@ -42,14 +43,41 @@ compared with a copy taken at the falling edge, opens `wl_en` for the clock-high
 decoder delays `wl_en` through six gates against four on the address path, so only the new row
 can rise. A seventeenth dummy row drives `rwl` across the array to the replica column, whose two
 pulling cells discharge the replica bit line. When it trips the detector, `rbl_done` rises. In a
-read the controller then raises `sae` and drops `wl_en`, the sense amplifiers isolate themselves,
-resolve and set their output latches. In a write `sa_iso` isolates the sense amplifiers first,
+read the control driver's own NAND gate raises `sae` from `rbl_done` and the registered read, and
+the controller drops `wl_en`. The sense amplifiers isolate themselves and resolve. Their sense
+nodes set or reset the output latch directly, since in a read only the node on the falling bit
+line can drop. In a write `sa_iso` isolates the sense amplifiers first,
 `we_en` follows through a gate, and the wordline stays up until the falling edge. Precharge
 returns only once `rwl` has fallen and the write drivers have let go. In low-voltage mode
 `lv_mode` switches a second replica line onto the replica bit line, which stretches `sae`.
 
-A 16-cell bit line swings fully within a nanosecond, so the split at sense enable is the whole
-supply at every corner run so far. The design holds only a floor of 120 mV.
+A 16-cell bit line swings fully within a nanosecond, so the bit lines are budgeted at full swing.
+The split that the sense latch sees is the one between its inner nodes `sn` and `snb`, which the
+PMOS isolation stops about a threshold under VDD. It is taken as `sae` crosses a fifth of VDD and
+must be at least 120 mV, six times the 20 mV limit on the amplifier's offset sigma.
+
+## Bit cell and column
+
+The cell's two pull-downs and two pass gates lie on one NMOS strip, `bl | pass | q | pull-down |
+vss | pull-down | qb | pass | blb`, with the pull-ups on a PMOS strip in the n-well above. The
+cross-coupling runs in li1 with no shared contact. The sizes are the smallest that the sizing
+sweep (`make sizing-sweep`) found with 8 sigma of read and write margin at 1.45 V at their own worst
+corner and temperature.
+
+| Device | W/L (um) |
+|---|---|
+| Pull-down | 0.84/0.15 |
+| Pass gate | 0.46/0.15 |
+| Pull-up | 0.42/0.18 |
+
+The column is drawn by `layout/ebers_column.tcl` in Magic at the cell's 2.54 um pitch: 16 cells,
+mirrored in pairs about their supply rails, then precharge and equalize, write driver and sense
+amplifier, whose latch pair sits side by side in one orientation. `make layout` writes the GDS into
+`build/`, and every macro testbench simulates the column's extracted netlist. `make strip-check`
+reads the drawn cell and fails unless both pull-downs and both pass gates lie on one active shape
+outside the n-well with no contact joining poly to diffusion.
+
+![Column layout](doc/plots/column.png)
 
 ## Ports
 
@@ -133,21 +161,32 @@ Magic, Tcl 8.6 with tcllib, and the SKY130 PDK under `$PDK_ROOT`. Only a run who
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make test     # build, margin tool tests, then signoff run signoff/ebers.toml
+make test     # build, tool tests, strip check, then both sign-off configurations
 make sim      # the march at tt in run mode, with its figures
 ```
 
-`make` synthesises the controller and writes its SPICE netlist into `build/`. `make stimulus`
-remakes the generated testbench sources in `benches/stimulus/` from `tools/stimulus.tcl`.
+`make` synthesises the controller and writes its SPICE netlist, draws the column and writes the
+testbench stimulus, all into `build/`. The sweeps are not part of `make test`, and their results
+are committed with the tools that wrote them.
+
+| Target | Writes |
+|---|---|
+| `make sizing-sweep` | `doc/sweeps/sizing.csv`, `doc/sweeps/devices.csv` |
+| `make offset-sweep`, `make plot-offset` | `doc/sweeps/offset.csv`, `doc/plots/offset.png` |
+| `make crossings` | `doc/sweeps/crossings.csv` |
+| `make plot-column` | `doc/plots/column.png` |
 
 | Path | Contents |
 |---|---|
 | `spice/` | Hand-written subcircuits, one block a file |
+| `layout/ebers_column.tcl` | Column layout, Magic |
 | `rtl/ebers_ctrl.sv` | Controller |
-| `benches/` | ngspice testbenches; `benches/stimulus/` is generated |
+| `benches/` | ngspice testbenches |
 | `tools/snm.tcl` | Read noise margin from butterfly curves |
+| `tools/strip_check.tcl` | One-strip check of the drawn cell |
 | `tools/stimulus.tcl` | Pin stimulus and expected reads of the macro testbenches |
 | `tools/synth_ctrl.tcl`, `tools/ctrl_netlist.tcl` | Controller synthesis and its SPICE netlist |
-| `tests/` | Tests of the margin tool; inputs in `tests/cases/` |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design failures, plots |
+| `tools/*_sweep.tcl`, `tools/crossings.tcl` | Sweeps and crossings runs |
+| `tests/` | Tests of the margin tool and the strip check; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
+| `doc/` | Design review, design failures, sweep results, plots |
