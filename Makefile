@@ -1,7 +1,8 @@
 # EBERS build and checks
 
-SIGNOFF_CORES ?= 6
-COLUMN_CORES ?= 2
+# A macro run holds 2.7 GB, so seven fit in 24 GB beside the column's one.
+SIGNOFF_CORES ?= 7
+COLUMN_CORES ?= 1
 PATTERNS := march address read standby power_up
 STIMULUS := build/stimulus/harness.spice $(foreach pattern,$(PATTERNS),build/stimulus/$(pattern).spice)
 

@@ -225,8 +225,8 @@ budgets, CPU). The change was read once more by a reviewer who had no part in it
      - With real wire loads the restore at the 4.5 ns minimum low time was estimated at 16 to
        25 mV.
      - Own rows fail at legal timing
-     - The smaller cell and a 1.2 um write driver lighten the bit line. The precharge keeps
-       0.84 um.
+     - The drawn column left 18.2 mV at ss with 0.84 um precharge devices. They are now
+       1.26 um.
      - Rows ``restore_run``, ``restore_lv``, ``replica_idle_run``, ``replica_idle_lv``.
      - Yes
    * - F3

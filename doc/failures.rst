@@ -111,3 +111,13 @@ with 24 cells 1.27 at ff, 85 C. The low-voltage access is about half its 12 ns l
 split at the latch inputs in low-voltage mode is hundreds of millivolts, so nothing needs a longer
 stretch. The row now holds the ratio to at least 1.1, which a dead or reversed mode switch
 cannot reach, and the ratio itself is recorded.
+
+Bit lines short of VDD after a write at ss
+------------------------------------------
+
+With the drawn column in the run-mode march at ss (1.62 V, -40 C, no mismatch), the bit lines
+were 18.2 mV short of VDD at the rising edge after a write, against a 10 mV limit. The schematic
+with estimated wires had given 3.2 mV. The drawn line carries 12 fF of wire and larger junctions
+than the estimate, and precharge can only start once the wordline, the dummy wordline and the
+write enable have fallen, which leaves about 3 ns of the 4.5 ns minimum low time. The precharge
+devices went from 0.84 to 1.26 um, at a cost of 0.07 pJ a read.

@@ -10,7 +10,7 @@ set size(xpu_w) 0.42
 set size(xpu_l) 0.18
 
 # precharge
-set size(xpre_w) 0.84
+set size(xpre_w) 1.26
 set size(xpre_l) 0.15
 set size(xeq_w) 0.42
 set size(xeq_l) 0.15

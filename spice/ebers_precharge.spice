@@ -2,9 +2,10 @@
 
 .subckt ebers_precharge bl blb pre_n vdd
 
-* precharge, 0.84 um restores a 25 fF line in well under 1 ns at ss
-xpre_bl  bl  pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
-xpre_blb blb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
+* precharge, 1.26 um restores the drawn 25 fF line from a write to within 10 mV
+* of VDD in the 4.5 ns minimum low time at ss, where 0.84 um left 18 mV
+xpre_bl  bl  pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.55
+xpre_blb blb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.55
 
 * equalize, smaller since it only shares charge
 xeq bl pre_n blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
