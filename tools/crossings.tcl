@@ -5,26 +5,11 @@ set usage "usage: tclsh tools/crossings.tcl ?-benches NAME,NAME? ?-build DIR? ?-
 set build_dir build/crossings
 set csv_dir doc/sweeps
 set only {}
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    set argument [lindex $argv $index]
-    if {[incr index] >= [llength $argv]} {
-        puts stderr "crossings: $argument lacks its value\n$usage"
-        exit 2
-    }
-    set value [lindex $argv $index]
-    switch -- $argument {
-        -benches { set only [split $value ,] }
-        -build { set build_dir $value }
-        -csv { set csv_dir $value }
-        default {
-            puts stderr "crossings: unknown option $argument\n$usage"
-            exit 2
-        }
-    }
-}
 
 set tool crossings
 source [file join [file dirname [info script]] sweep_common.tcl]
+parse_options $argv {-benches only -build build_dir -csv csv_dir}
+set only [split $only ,]
 
 # Two runs at once, one ngspice each. A macro run takes about 3 GB.
 set jobs 2

@@ -6,24 +6,11 @@ set build_dir build/sweep/offset
 set csv_dir doc/sweeps
 set offsets {0 15 30 45 60 80}
 set samples 200
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    set argument [lindex $argv $index]
-    if {[incr index] >= [llength $argv]} {
-        puts stderr "offset_sweep: $argument lacks its value\n$usage"
-        exit 2
-    }
-    set value [lindex $argv $index]
-    switch -- $argument {
-        -offsets { set offsets [split $value ,] }
-        -samples { set samples $value }
-        -build { set build_dir $value }
-        -csv { set csv_dir $value }
-        default {
-            puts stderr "offset_sweep: unknown option $argument\n$usage"
-            exit 2
-        }
-    }
-}
+
+set tool offset_sweep
+source [file join [file dirname [info script]] sweep_common.tcl]
+parse_options $argv {-offsets offsets -samples samples -build build_dir -csv csv_dir}
+set offsets [split $offsets ,]
 if {![string is integer -strict $samples] || $samples < 2} {
     puts stderr "offset_sweep: -samples needs at least 2\n$usage"
     exit 2
@@ -34,9 +21,6 @@ foreach offset $offsets {
         exit 2
     }
 }
-
-set tool offset_sweep
-source [file join [file dirname [info script]] sweep_common.tcl]
 
 # Margin points, the worst corner and temperature of each margin at 1.45 V
 set margin_vdd 1.45

@@ -6,31 +6,15 @@ set build_dir build/sweep
 set csv_dir doc/sweeps
 set only {}
 set samples 200
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    set argument [lindex $argv $index]
-    if {[incr index] >= [llength $argv]} {
-        puts stderr "sizing_sweep: $argument lacks its value\n$usage"
-        exit 2
-    }
-    set value [lindex $argv $index]
-    switch -- $argument {
-        -variants { set only [split $value ,] }
-        -samples { set samples $value }
-        -build { set build_dir $value }
-        -csv { set csv_dir $value }
-        default {
-            puts stderr "sizing_sweep: unknown option $argument\n$usage"
-            exit 2
-        }
-    }
-}
+
+set tool sizing_sweep
+source [file join [file dirname [info script]] sweep_common.tcl]
+parse_options $argv {-variants only -samples samples -build build_dir -csv csv_dir}
+set only [split $only ,]
 if {![string is integer -strict $samples] || $samples < 2} {
     puts stderr "sizing_sweep: -samples needs at least 2\n$usage"
     exit 2
 }
-
-set tool sizing_sweep
-source [file join [file dirname [info script]] sweep_common.tcl]
 
 # Margin runs
 set margin_vdd 1.45

@@ -5,6 +5,24 @@ proc fail {message} {
     exit 1
 }
 
+# Options as "-name value" pairs into the caller's variables, from a list of
+# option and variable names. Exits 2 on an unknown option or a missing value.
+proc parse_options {arguments names} {
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set argument [lindex $arguments $index]
+        if {[incr index] >= [llength $arguments]} {
+            puts stderr "$::tool: $argument lacks its value\n$::usage"
+            exit 2
+        }
+        if {![dict exists $names $argument]} {
+            puts stderr "$::tool: unknown option $argument\n$::usage"
+            exit 2
+        }
+        upvar 1 [dict get $names $argument] variable
+        set variable [lindex $arguments $index]
+    }
+}
+
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
