@@ -40,9 +40,10 @@ test or run named. "Runs" says whether that test runs in CI today.
      - Energy line wrong
      - Only the 120 mV floor is held. Energy is budgeted at full swing. read prints
        ``replica_ns``, from which the low-voltage stretch is taken.
-     - read at every corner and mode. The ratio of ``replica_ns`` with ``lv_mode`` 1 and 0 at
-       1.45 V is not printed by one run yet.
-     - Partly
+     - read at every corner and mode. replica_stretch prints the ratio of the replica delay
+       with ``lv_mode`` 1 and 0 at 1.45 V in one run (row ``lv_stretch``, at least 1.1, recorded
+       at every corner: 1.17 to 1.24).
+     - Yes
    * - DR4
      - With no minimum low time, a write followed by a read meets unrestored bit lines and a
        replica still low.
@@ -70,18 +71,21 @@ test or run named. "Runs" says whether that test runs in CI today.
        words first and reads both polarities. standby resets, writes a checkerboard, stops the
        clock and settles before it averages.
      - read prints ``bits_switched`` (rows ``outputs_switch_run``, ``outputs_switch_lv``, 16),
-       standby prints ``node_difference_pct`` (row ``standby_hold``, at least 90%). The
-       power-up run with latches started both ways and the Icarus reset test are not built yet.
+       standby prints ``node_difference_pct`` (row ``standby_hold``, at least 90%). power_up
+       starts the 16 output latches and two cells a column both ways, resets with the clock
+       running and counts outputs not at 0 (row ``power_up_dout``, ss and ff). The Icarus reset
+       test is not built yet.
      - Partly
    * - DR7
      - A minimum cell has a weaker-lobe sigma of at least 39 mV, and a longer pass gate lowers a
        narrow device's threshold.
      - Margin rows at risk
-     - Pass gates 0.8 um and pull-downs 1.6 um at minimum length, ratio from the pull-down
-       width.
+     - The first cut took pass gates of 0.8 um and pull-downs of 1.6 um. The sizing sweep
+       (C4) then picked the smallest cell with 8 sigma on both margins.
      - butterfly and write_margin, 200 samples, five corners, both temperatures. The sweep over
-       widths and pass-gate lengths and the DC run of threshold and on-current are not built.
-     - Partly
+       widths and lengths with the DC run of threshold and on-current is ``make sizing-sweep``,
+       results committed, outside CI.
+     - Yes
    * - DR8
      - The CPU caps add to 274 CPU-minutes, and a whole-macro march may take 6 to 16.
      - Misses the CI aim
@@ -170,8 +174,10 @@ budgets, CPU). The change was read once more by a reviewer who had no part in it
      - Binding row fails
      - The read testbench reads word 15 right after word 0, which differs in every address bit
        and holds the inverse data. Wires outside the column are at 0.19 fF/um. Smaller cell,
-       lighter ``sae``, tail, isolation, write driver and wordline drivers.
-     - Row ``read_energy`` at tt on the extracted column.
+       lighter ``sae``, tail, isolation, write driver and wordline drivers, a 1.0 um latch pair
+       and an output latch set by the sense nodes themselves.
+     - Row ``read_energy`` at tt on the extracted column: 6.84 pJ in the CI run on commit
+       5ec54f8, under the 7 pJ limit and over the 6.3 pJ budget.
      - Yes
    * - C4
      - The cell held 26 and 21 sigma of read and write margin against 6.
@@ -186,7 +192,8 @@ budgets, CPU). The change was read once more by a reviewer who had no part in it
      - Figure does not describe the circuit
      - The testbench precharges the loaded bit lines, lets them float, sets the split through a
        small coupling capacitor and takes ``sae`` from the control driver's own gate.
-     - Row ``sense_offset`` (sigma at most 20 mV, 50 samples, every corner).
+     - Row ``sense_offset`` (sigma at most 20 mV, 50 samples, every corner): 14.2 mV at tt,
+       the worst corner, in the CI run.
      - Yes
    * - C6
      - With one lobe gone the margin tool printed 0 for both lobes.
@@ -204,15 +211,17 @@ budgets, CPU). The change was read once more by a reviewer who had no part in it
      - At ss the run-mode march left 7.9 mV of restore shortfall and ``rbl_done`` at 5.7% at the
        next edge, while the configuration's comment called the shortfall a few uV.
      - Thin margin, wrong comment
-     - Comment mended. The smaller cell and write driver lighten the bit line (see F2).
-     - Rows ``restore_run``, ``replica_idle_run`` at ss.
+     - Comment mended. Precharge widened for the drawn bit line (see F2).
+     - Rows ``restore_run`` and ``replica_idle_run`` at ss: 2.96 mV and 4.35% of VDD in the CI
+       run, with mismatch.
      - Yes
    * - C9
      - The whole CI took 57 to 65 minutes on six workers.
      - CI at risk
      - Per-run options were profiled (see CPU time below). None that kept the figures cut the
-       march by more than a few percent, so the corners, samples and patterns stand and the
-       remaining time is recorded.
+       march by more than a few percent, so the corners, samples and patterns stand. Seven macro
+       runs go at once, since one holds 2.7 GB, and the column's configuration runs beside them.
+       The whole CI took 65.4 minutes.
      - The CI run, timed.
      - Yes
    * - F1
@@ -252,67 +261,90 @@ budgets, CPU). The change was read once more by a reviewer who had no part in it
 CPU time
 --------
 
-Times from the first whole sign-off run in a fresh clone (``bash .ci/run``, signoff on 6 cores),
-each run timed from the start of its deck to the end of its log:
+Times from the whole ``bash .ci/run`` on commit 5ec54f8 in a fresh clone, signoff on 7 cores for
+the macro beside 1 core for the column, each run timed from the writing of its deck to the end of
+its log. A run is one ngspice thread, so its wall time is its CPU time.
 
 .. list-table::
    :header-rows: 1
 
    * - Runs
-     - Cap a run
      - Count
      - Mean
      - Longest
+     - CPU-minutes
    * - march, run mode
-     - 4 min
      - 11
-     - 11.1 min
-     - 13.7 min
+     - 12.2 min
+     - 15.0 min
+     - 134
    * - march, low-voltage mode at 1.45 V
-     - 6 min
      - 10
-     - 12.8 min
-     - 14.6 min
+     - 13.7 min
+     - 16.2 min
+     - 137
    * - read, run mode at 1.62 V and 1.8 V
-     - 2 min
-     - 11
+     - 12
      - 2.7 min
-     - 3.1 min
+     - 2.8 min
+     - 32
    * - read, low-voltage mode at 1.45 V
-     - 2 min
      - 10
-     - 5.3 min
-     - 5.8 min
-   * - standby
-     - 3 min
-     - 1
-     - 3.9 min
-     - 3.9 min
+     - 5.0 min
+     - 5.2 min
+     - 50
    * - address
-     - none
      - 1
-     - 5.5 min
-     - 5.5 min
-   * - butterfly, one sample, without the margin tool
-     - 0.5 s
-     - 2,000
-     - 0.3 s
-     - 0.6 s
-   * - write_margin, one sample
-     - 0.5 s
-     - 2,000
-     - 0.3 s
-     - 0.5 s
+     - 6.2 min
+     - 6.2 min
+     - 6
+   * - standby
+     - 1
+     - 3.7 min
+     - 3.7 min
+     - 4
+   * - power_up
+     - 4
+     - 1.1 min
+     - 1.5 min
+     - 4
    * - sense_offset, one sample
-     - none
      - 250
-     - 2.0 s
-     - 2.9 s
+     - 11 s
+     - 19 s
+     - 46
+   * - replica_stretch
+     - 10
+     - 25 s
+     - 28 s
+     - 4
+   * - butterfly, one sample, with the margin tool
+     - 2,000
+     - 0.3 s
+     - 0.5 s
+     - 10
+   * - write_margin, one sample
+     - 2,000
+     - 0.3 s
+     - 0.4 s
+     - 10
+   * - column, one sample
+     - 30
+     - 68 s
+     - 84 s
+     - 34
 
-That whole CI run took 64.7 minutes of wall time and 367 CPU-minutes, and the next one, with the
-same testbenches, 57.2 minutes and 325 CPU-minutes, against the 30 minute aim.
-Every whole-macro run is over its cap. About 45 s of each goes into setting up the kit's
-transistors, each of which carries 48 binned models, and each run holds about 3 GB, so signoff
-runs on 6 cores to stay in memory. The first run-mode march at tt, with a 100 ps step limit, took
-about 13 minutes on its own. The step limit of the functional testbenches is
-now a fiftieth of the period.
+The macro's configuration took 438 CPU-minutes and the whole CI run 65.4 minutes of wall time,
+under the 75 minutes asked for, against 57 to 65 minutes for the first cut with fewer benches. A
+whole-macro run holds 2.7 GB, so seven run at once in 24 GB beside the column's one.
+
+The march was profiled at tt with ngspice's ``rusage`` before any change: 44 s of set-up,
+then 9,699 time points (1,507 rejected) and 50,942 Newton iterations in 620 s, 449 s of it in
+device evaluation. No option that kept the figures cut much. Without the step limit the run was
+slower, and so it was with gear integration or with ``vntol`` and ``abstol`` loosened. Moving
+the inputs' mid-cycle change onto the falling clock edge, which removes two breakpoints a cycle,
+saved 4.5%. ``trtol=20`` saved 17%, but moved the unselected wordline peak from 0.85% to 0.62%
+of VDD, so it was not taken. In the read testbench a step limit of a fiftieth of the period
+instead of 50 ps halved the low-voltage run and moved the access time by 5% (100 ps: 2%), so
+the 50 ps stays. The rebuilt sense offset testbench first took 30 s a sample. It now holds the
+column's wordlines low with one driver instead of a whole decoder, which brought it to 11 s.

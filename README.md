@@ -109,50 +109,75 @@ sample taken early or late reads wrong data.
 
 ## Results
 
-Every figure below comes from the transistor schematics, with junction areas and estimated wire
-loads, and the controller as extracted standard cells. The column is not drawn yet, so no figure
-is from an extracted layout, although the access rows of the specification ask for one.
-Figures marked "sign-off" come from the whole `signoff run signoff/ebers.toml` that `make test`
-runs, at the corner named (the worst of the corners and temperatures the row covers). The others
-come from single runs of `signoff sim signoff/ebers.toml BENCH` with the options shown and
-`--samples 0`.
+The macro testbenches simulate the drawn column as its extracted netlist (capacitance only), the
+controller and the testbench drivers as extracted kit cells, and the decoder, replica and control
+drivers as schematics with junction areas and wire loads at the kit's 0.19 fF/um. The bit-cell
+margins come from the schematic cell, as the specification asks. signoff reports the macro rows
+"on the schematic" because part of each netlist is still schematic. Figures marked "sign-off"
+come from the whole `bash .ci/run` on commit 5ec54f8 in a fresh clone (`signoff run` of both
+configurations, 65 minutes), at the worst corner of those each row covers. The others come from
+single runs of `signoff sim signoff/ebers.toml BENCH` with the options shown and `--samples 0`.
 
 | Figure | Limit | EBERS | Worst case | Run |
 |---|---|---|---|---|
 | March errors, run mode, every corner, 2 mismatch samples | 0 | 0 | all | sign-off |
 | March errors, low-voltage mode at 1.45 V, every corner, 2 samples | 0 | 0 | all | sign-off |
 | Address uniqueness errors | 0 | 0 | tt | sign-off |
-| Read access time, run mode at 1.62 V | at most 5 ns | 4.08 ns | ss, -40 C | sign-off |
-| Read access time, low-voltage mode at 1.45 V | at most 12 ns | 6.21 ns | ss, -40 C | sign-off |
-| Read access time, stretch | at most 3 ns | 4.08 ns, unmet | ss, -40 C | sign-off |
-| Read access time, typical | | 2.52 ns | tt, 1.8 V, 27 C | read, `--corner tt --at vdd=1.8 --at temp=27 --at lv_mode=0` |
-| Energy per read, controller included | at most 7 pJ | 6.52 pJ | tt, 1.8 V, 27 C | sign-off |
-| Standby leakage, clock stopped | at most 3 uA | 0.34 uA | ff, 1.98 V, 85 C | sign-off |
-| Write margin, mean over sigma, 200 samples | at least 6 | 21.2 | fs, -40 C, 1.45 V | sign-off |
-| Read noise margin, mean over sigma, 200 samples | at least 6 | 26.4 | sf, 85 C, 1.45 V | sign-off |
-| Read noise margin, mean over sigma, stretch | at least 7 | 26.4 | sf, 85 C, 1.45 V | sign-off |
-| Read noise margin, no mismatch | | 337 mV | tt, 1.45 V, -40 C | butterfly, `--corner tt --at vdd=1.45 --at temp=-40` |
-| Bit-line split at sense enable | at least 120 mV | 1.45 V (full swing) | 1.45 V | sign-off |
-| Sense amplifier offset sigma, 50 samples | at most 20 mV | 7.8 mV | fs | sign-off |
-| Unselected wordline peak | at most 10% of VDD | 1.13% | ff | sign-off |
-| Bit-line shortfall at the edge after a write | at most 10 mV | 7.9 mV | ss, run mode | sign-off |
-| rbl_done at the edge after a write | at most 10% of VDD | 5.7% | ss, run mode | sign-off |
-| Dummy wordline behind the far wordline | at least 0 | 8 ps | sf, -40 C | sign-off |
-| dout move through the writes and idle cycle after a read | at most 10% of VDD | 0.001% (tt, 1.8 V), 0.0006% (ss, 1.45 V, -40 C) | | read, `--corner tt --at vdd=1.8 --at temp=27 --at lv_mode=0` and `--corner ss --at vdd=1.45 --at temp=-40 --at lv_mode=1` |
-| Controller cell area | at most 700 um2 | 617 um2 | | `make controller`, `build/ebers_ctrl.stat` |
+| Column alone, extracted, errors at 1.45 and 1.98 V, 3 samples | 0 | 0 | all | sign-off, `signoff/column.toml` |
+| Read access time, run mode at 1.62 V | at most 5 ns | 4.32 ns | ss, -40 C | sign-off |
+| Read access time, low-voltage mode at 1.45 V | at most 12 ns | 6.69 ns | ss, -40 C | sign-off |
+| Read access time, stretch | at most 3 ns | 4.32 ns, unmet | ss, -40 C | sign-off |
+| Read access time, typical | | 2.61 ns | tt, 1.8 V, 27 C | read, `--corner tt --at vdd=1.8 --at temp=27 --at lv_mode=0` |
+| Energy per read, worst legal sequence, controller included | at most 7 pJ | 6.84 pJ | tt, 1.8 V, 27 C | sign-off |
+| Standby leakage, clock stopped | at most 3 uA | 0.31 uA | ff, 1.98 V, 85 C | sign-off |
+| Write margin, mean over sigma, 200 samples | at least 6 | 8.14 | fs, 85 C, 1.45 V | sign-off |
+| Read noise margin, mean over sigma, 200 samples | at least 6 | 13.0 | sf, 85 C, 1.45 V | sign-off |
+| Read noise margin, mean over sigma, stretch | at least 7 | 13.0 | sf, 85 C, 1.45 V | sign-off |
+| Read noise margin, no mismatch | | 336 mV | tt, 1.45 V, -40 C | butterfly, `--corner tt --at vdd=1.45 --at temp=-40` |
+| Split at the latch inputs as `sae` crosses 0.2 VDD, march | at least 120 mV | 325 mV | sf, 1.45 V, low-voltage mode | sign-off |
+| Split at the latch inputs, read testbench | at least 120 mV | 366 mV | sf, -40 C, 1.45 V, low-voltage mode | sign-off |
+| Sense amplifier offset sigma, 50 samples | at most 20 mV | 14.2 mV | tt | sign-off |
+| Unselected wordline peak | at most 10% of VDD | 1.46% | ff | sign-off |
+| Bit-line shortfall at the edge after a write | at most 10 mV | 2.96 mV | ss, run mode | sign-off |
+| rbl_done at the edge after a write | at most 10% of VDD | 4.35% | ss, run mode | sign-off |
+| Dummy wordline behind the far wordline | at least 0 | 19.5 ps | sf, -40 C, 1.45 V | sign-off |
+| dout move through the writes and idle cycle after a read | at most 10% of VDD | 0.0021% | tt, 85 C, 1.45 V | sign-off |
+| Outputs not at 0 after reset, latches started both ways | 0 | 0 | ss and ff | sign-off |
+| Low-voltage stretch of the replica delay at 1.45 V | at least 1.1 | 1.17 | fs, -40 C | sign-off |
+| Bit cell area, drawn | | 10.3 um2 | | sign-off, `signoff/column.toml` |
+| Column area, drawn | | 239 um2 | | sign-off, `signoff/column.toml` |
+| Controller cell area | at most 700 um2 | 611 um2 | | `make controller`, `build/ebers_ctrl.stat` |
 
-The restore at the minimum low time and the lag of the dummy wordline pass with little margin,
-and both come from the slow corners. A copy of the read testbench whose macro had one supply
-source per block split the charge of a read at tt and 1.8 V as follows: columns 2.08 pC,
-controller 0.50 pC, control drivers 0.49 pC, decoder 0.40 pC, clock buffer 0.08 pC and replica
-0.06 pC.
+The energy row is met, but not the 6.3 pJ budget that leaves room under the limit. A copy of the
+read testbench with one supply per block, on the drawn column before the output-latch change,
+split the 7.78 pJ of that design as columns 4.39 pJ, control drivers 1.31 pJ, controller
+0.95 pJ, decoder 0.79 pJ, replica 0.16 pJ and clock buffer 0.16 pJ. Each of the controller's
+eight clocked flops takes about 0.08 pJ a read. The column's `sae` and `pre_n` wiring and the
+precharge restore at ss (2.96 mV of a 10 mV bar with mismatch, 0.93 mV without) are where the
+next margin would come from.
 
-The rows still open stand in `signoff/pending`, each with its reason and best figure.
+The crossings (`make crossings`, `doc/sweeps/crossings.csv`) ran the cell, sense amplifier,
+replica and read testbenches at slow and cold with 1.45 and 1.98 V, fast and hot with 1.45 and
+1.62 V, and the passive corners, on the design before the precharge devices were widened. Every
+row held where it applies, apart from the 3 ns stretch. The energy per read reached 8.06 pJ at ss,
+1.98 V and -40 C, where no row applies. The passive corners change nothing here, because no kit resistor or capacitor is in the netlists:
+wires are plain capacitors, estimated or extracted. The column testbench covers the column's
+crossings in its own rows, at both ends of the supply at every corner.
+
+The offset sweep (`make offset-sweep`) shows what the one-strip cell buys. A threshold offset on
+both pull-downs, which is what a well or implant shift does to this cell, leaves the read margin
+at 12.8 sigma at 60 mV. The same offset on one pull-down, which a cell with its pull-downs on
+opposite sides of the well would see, takes it to 11.1 sigma, shrinking one lobe by about
+0.37 mV for each millivolt (sf, 85 C, 1.45 V, 200 samples).
+
+![Read and write margin against pull-down offset](doc/plots/offset.png)
+
+The rows still open stand in `signoff/pending`, each with its reason.
 
 ![Read butterfly of the bit cell](doc/plots/butterfly.png)
 
 The butterfly above is the butterfly testbench at tt, 1.45 V and -40 C without mismatch, plotted by
-`tools/plot_butterfly.gp` from the two curves the run left in its folder. Both lobes give 337 mV.
+`tools/plot_butterfly.gp` from the two curves the run left in its folder. Both lobes give 336 mV.
 
 ## Use
 
