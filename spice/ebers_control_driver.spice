@@ -3,8 +3,8 @@
 .subckt ebers_control_driver pre_n_in read_in rbl_done sa_iso_in we_en_in pre_n sae sa_iso we_en vdd vss
 
 * sense enable, rbl_done gated by the registered read
-* Two stages at a fan-out of about 6 each into some 170 fF of tails,
-* isolation gates, latch inputs and wire. The NAND input adds about 5 fF
+* Two stages into some 120 fF of tails, isolation and restore gates and
+* wire. The NAND input adds about 5 fF
 * to rbl_done, which the replica detector is sized to drive.
 xsae_gate rbl_done read_in sae_n vdd vss ebers_nand2 wn=2.0 wp=2.0
 xsae_drive sae_n sae vdd vss ebers_inv wn=5.0 wp=10.0

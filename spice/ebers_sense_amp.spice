@@ -27,7 +27,7 @@ xlatch_n_snb snb sn  tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.1
 xlatch_p_sn  sn  snb vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_p_snb snb sn  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, 1.5 um keeps sae light, and dout still settles 0.6 ns after sae at ss
+* tail, 1.5 um keeps sae light, and dout still settles 0.8 ns after sae at ss
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.3 as=0.44 pd=2.6 ps=3.58
 
 * output latch, set by snb low and reset by sn low, rst_n forces dout to 0

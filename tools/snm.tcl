@@ -193,8 +193,9 @@ foreach point [concat $rotated_a $rotated_b] {
         lappend diagonals $c
     }
 }
+set diagonals [lsort -real -unique $diagonals]
 set separation {}
-foreach c [lsort -real -unique $diagonals] {
+foreach c $diagonals {
     lappend separation [expr {[q_at $rotated_a $c] - [q_at $rotated_b $c]}]
 }
 
@@ -208,6 +209,7 @@ foreach c [lsort -real -unique $diagonals] {
 # lobe then ends at the first and the q = 1 lobe starts at the last,
 # and the small pockets in between are part of neither.
 set crossings {}
+set stable_turns {}
 set last_sign 0
 set last_index -1
 for {set index 0} {$index < [llength $separation]} {incr index} {
@@ -218,6 +220,9 @@ for {set index 0} {$index < [llength $separation]} {incr index} {
     }
     if {$last_sign == 1 && $sign == -1} {
         lappend crossings [list $last_index $index]
+    }
+    if {$last_sign == -1 && $sign == 1} {
+        lappend stable_turns $index
     }
     set last_sign $sign
     set last_index $index
@@ -245,23 +250,9 @@ if {[llength $crossings] >= 1} {
     # state lies at positive c and keeps the negative run before it. The run
     # on the far side is a sliver, not a lobe.
     puts "note: the curves never cross from one lobe to the other, so a lobe has collapsed"
-    set turns {}
-    set last_sign 0
-    for {set index 0} {$index < [llength $separation]} {incr index} {
-        set value [lindex $separation $index]
-        set sign [expr {$value > 0 ? 1 : ($value < 0 ? -1 : 0)}]
-        if {$sign == 0} {
-            continue
-        }
-        if {$last_sign == -1 && $sign == 1} {
-            lappend turns $index
-        }
-        set last_sign $sign
-    }
-    if {[llength $turns] == 1} {
-        set turn [lindex $turns 0]
-        set diagonal [lsort -real -unique $diagonals]
-        if {[lindex $diagonal $turn] < 0} {
+    if {[llength $stable_turns] == 1} {
+        set turn [lindex $stable_turns 0]
+        if {[lindex $diagonals $turn] < 0} {
             for {set index $turn} {$index < [llength $separation]} {incr index} {
                 set lobe_q0 [expr {max($lobe_q0, [lindex $separation $index])}]
             }
