@@ -67,24 +67,6 @@ proc offset_cell {devices offset_mv} {
     return "* EBERS bit cell with a deliberate pull-down threshold offset, a test fixture\n[join $lines \n]"
 }
 
-# Mean and sigma of each figure over the samples of one run
-proc sample_figures {dir bench corner temp log names} {
-    set out $dir/${bench}_${corner}_$temp
-    simulate $dir $bench $corner $::margin_vdd $temp $::samples $out
-    set values [dict create]
-    foreach folder [run_folders $out $bench $::samples] {
-        foreach name $names {
-            dict lappend values $name [figure $folder/$log $name]
-        }
-    }
-    set result [dict create]
-    foreach name $names {
-        lassign [spread [dict get $values $name]] mean sigma
-        dict set result $name [list $mean $sigma]
-    }
-    return $result
-}
-
 # Runs
 # Both families share the run at 0 mV.
 file mkdir $build_dir

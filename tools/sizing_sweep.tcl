@@ -288,17 +288,12 @@ proc margin {dir bench corner temp} {
     if {[info exists ::margins($key)]} {
         return $::margins($key)
     }
-    set out $dir/${bench}_${corner}_$temp
-    simulate $dir $bench $corner $::margin_vdd $temp $::samples $out
-    set values {}
-    foreach folder [run_folders $out $bench $::samples] {
-        lappend values [figure $folder/[dict get $::margin_log $bench] \
-            [dict get $::margin_figure $bench]]
-    }
-    set count [llength $values]
-    lassign [spread $values] mean sigma
+    set name [dict get $::margin_figure $bench]
+    set figures [sample_figures $dir $bench $corner $temp [dict get $::margin_log $bench] \
+        [list $name]]
+    lassign [dict get $figures $name] mean sigma
     if {$sigma <= 0} {
-        fail "$out: the $count samples do not spread"
+        fail "$dir/${bench}_${corner}_$temp: the $::samples samples do not spread"
     }
     set result [dict create corner $corner temp $temp mean $mean sigma $sigma \
         sigmas [expr {$mean / $sigma}]]

@@ -140,3 +140,21 @@ proc spread {values} {
     }
     return [list $mean [expr {sqrt($square / ($count - 1))}]]
 }
+
+# Mean and sigma of each named figure over the samples of one margin run
+proc sample_figures {dir bench corner temp log names} {
+    set out $dir/${bench}_${corner}_$temp
+    simulate $dir $bench $corner $::margin_vdd $temp $::samples $out
+    set values [dict create]
+    foreach folder [run_folders $out $bench $::samples] {
+        foreach name $names {
+            dict lappend values $name [figure $folder/$log $name]
+        }
+    }
+    set result [dict create]
+    foreach name $names {
+        lassign [spread [dict get $values $name]] mean sigma
+        dict set result $name [list $mean $sigma]
+    }
+    return $result
+}
