@@ -90,3 +90,26 @@ doc/plots/offset.png: doc/sweeps/offset.csv tools/plot_offset.gp
 
 crossings:
 	tclsh tools/crossings.tcl
+
+# Model sweeps
+
+.PHONY: model-supply model-corners plot-access
+
+model-supply:
+	tclsh tools/model_sweep.tcl supply
+
+model-corners:
+	tclsh tools/model_sweep.tcl corners
+
+plot-access: doc/plots/access_supply.png
+
+doc/plots/access_supply.png: doc/sweeps/model_supply.csv tools/plot_model_supply.gp
+	mkdir -p doc/plots
+	gnuplot -e "csv='doc/sweeps/model_supply.csv'; png='$@'" tools/plot_model_supply.gp
+
+# Controller flow
+
+.PHONY: flow
+
+flow:
+	bash flow/run_flow.sh

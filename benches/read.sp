@@ -113,6 +113,21 @@ foreach far 1 3
   end
 end
 
+* energy of a write cycle, the largest of the writes after the first, which
+* follows reset with the flops at their power-up state
+let write_energy = 0
+let write_index = 1
+while write_index < length(write_cycles)
+  let from_time = start + write_cycles[write_index] * period
+  let to_time = from_time + period
+  meas tran write_charge integ i(vmacro) from=$&from_time to=$&to_time
+  let cycle_energy = -write_charge * supply
+  if cycle_energy gt write_energy
+    let write_energy = cycle_energy
+  end
+  let write_index = write_index + 1
+end
+
 * lowest level of the falling bit line in each read, least swing of 16 columns
 let read_index = 0
 while read_index < length(read_cycles)
@@ -162,6 +177,7 @@ end
 let dout_hold_pct = hold / supply * 100
 let access_ns = access * 1e9
 let energy_pj = energy * 1e12
+let write_energy_pj = write_energy * 1e12
 let clock_stage_ns = clock_stage * 1e9
 let decoder_stage_ns = decoder_stage * 1e9
 let replica_ns = replica_stage * 1e9
@@ -171,6 +187,7 @@ let replica_lag_ns = replica_lag * 1e9
 let replica_to_sense_ns = replica_to_sense * 1e9
 echo "access_ns = $&access_ns"
 echo "energy_pj = $&energy_pj"
+echo "write_energy_pj = $&write_energy_pj"
 echo "bits_switched = $&bits_switched"
 echo "clock_stage_ns = $&clock_stage_ns"
 echo "decoder_stage_ns = $&decoder_stage_ns"

@@ -61,9 +61,11 @@ test or run named. "Runs" says whether that test runs in CI today.
        the next edge after precharge.
      - read holds the far word on ``dout`` through the two writes of inverse data and the idle
        cycle after each read of it and prints ``dout_hold_pct`` (rows ``dout_hold_run``,
-       ``dout_hold_lv``, ``dout_hold_fast`` at ff, 1.98 V, 85 C, at most 10%). The Icarus assertion
-       that ``sae`` never rises in a write is not built yet.
-     - Partly
+       ``dout_hold_lv``, ``dout_hold_fast`` at ff, 1.98 V, 85 C, at most 10%). The controller
+       bench around the model checks that ``sae`` never rises in a write or idle cycle and that
+       ``dout`` holds (row ``logic_bench``). The planted fault ``ungated_sense`` sets ``read_q``
+       in writes and must fail that row.
+     - Yes
    * - DR6
      - Unreset latches give unknown ``dout`` and can rest metastable in a noiseless transient.
      - Blocks the reset test
@@ -74,8 +76,10 @@ test or run named. "Runs" says whether that test runs in CI today.
        standby prints ``node_difference_pct`` (row ``standby_hold``, at least 90%). power_up
        starts the 16 output latches and two cells a column both ways, resets with the clock
        running and counts outputs not at 0 (row ``power_up_dout``, ss and ff). The Icarus reset
-       test is not built yet.
-     - Partly
+       test drives every input unknown, low and high, with the clock running and held, and counts
+       controller outputs and ``dout`` that are unknown or off their reset level (row
+       ``logic_reset``).
+     - Yes
    * - DR7
      - A minimum cell has a weaker-lobe sigma of at least 39 mV, and a longer pass gate lowers a
        narrow device's threshold.
@@ -96,9 +100,10 @@ test or run named. "Runs" says whether that test runs in CI today.
    * - DR9
      - The model had no stage for the gate from ``rbl_done`` to ``sae``.
      - Model rows at risk
-     - read prints ``sense_enable_stage_ns`` as its own stage for the model to sum.
-     - model_run, model_lv (model not built yet)
-     - No
+     - read prints ``sense_enable_stage_ns`` as its own stage. The model's column block run
+       measures ``rbl_done`` to ``sae`` as its own stage (``sense_enable_ns``).
+     - Rows ``model_run``, ``model_lv`` (model bench).
+     - Yes
    * - DR10
      - Bench buffers and loads on the macro supply inflate standby.
      - Inflates a figure
@@ -130,9 +135,10 @@ test or run named. "Runs" says whether that test runs in CI today.
        testbenches hold each input valid only from the setup time before its edge to the hold
        time after it and drive the inverse level outside that window. The read testbench moves
        each input once, at the hold time.
-     - march and address at every corner they run. The flow's input delays come with the flow,
-       which is not built.
-     - Partly
+     - march and address at every corner they run. The controller's flow times the same
+       figures as input delays at the slow and fast corners (rows ``flow_setup_slack``,
+       ``flow_hold_slack``).
+     - Yes
 
 Review of the first circuit
 ---------------------------
@@ -257,6 +263,95 @@ budgets, CPU). The change was read once more by a reviewer who had no part in it
        to ``rbl_done``.
      - read prints ``replica_to_sense_ns`` at every corner.
      - Yes
+
+Review of the model and the controller bench
+--------------------------------------------
+
+The model, its block runs and bench, and the controller's bench and reset test were read by a
+reviewer who had no part in them, before they gated CI. The reviewer ran the model bench at tt in
+both modes, compared each stage with the transistor read's, and patched copies of the controller
+with slips. Each stage of the model came within 10 ps of the transistor read's own stage at tt
+(1.62 V run mode and 1.45 V low-voltage mode), the model's access is exactly the sum of its
+stages, and no figure is copied or typed in. The faults found are below (M1 to M8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - M1
+     - ``sa_iso = write_q | read_q`` isolates the sense amplifiers in reads. The transistor read
+       of that controller reads 32 bits wrong, and the controller bench passed it.
+     - Check too weak
+     - The model reads an unknown word when ``sa_iso`` is high as ``sae`` rises, and the bench
+       checks that ``sa_iso`` is low as ``sae`` rises in a read.
+     - The slip gives 7,270 failures in a patched copy (``logic_bench``).
+     - Yes
+   * - M2
+     - The reset test checked only for unknown levels once the clock had run, so
+       ``wl_en = window`` and ``wl_en = window & (read_q | pending)`` passed.
+     - Check too weak
+     - The expected levels in the first read and write after reset count as well.
+     - The two slips give 12 and 30 (``logic_reset``) in patched copies.
+     - Yes
+   * - M3
+     - Reset was released only in the clock-high phase. ``stop_t`` reset to 1 loses the first
+       access after a release in the low phase, and passed.
+     - Check too weak
+     - Resets are released in the high and the low phase.
+     - The slip gives 20 failures and 8 unknown outputs in a patched copy.
+     - Yes
+   * - M4
+     - The model delayed ``rst_n`` by the whole clock stage, so resets counted as mid-access
+       reached the controller after ``sae``.
+     - Check too weak
+     - ``rst_n`` is delayed by the clock stage less the clock buffer's insertion delay (a block
+       figure), which keeps the release's distance to the flops' clock. Reset offsets are
+       fractions of the model's access time, and a reset counts as mid-access only inside it.
+     - The bench requires three resets in mid-access and prints their count.
+     - Yes
+   * - M5
+     - The model's split was a bit-line ramp clipped at VDD (1,620 mV at tt, 1.62 V) against the
+       specification's 120 mV at the latch inputs, where the transistor read gives 587 mV.
+     - Check too weak
+     - The ramp is clipped at the split that the column block run measures at the latch inputs
+       as ``sae`` crosses a fifth of VDD (``isolation_split_mv``).
+     - model bench
+     - Yes
+   * - M6
+     - The clock block run fired ``rbl_done`` at a fixed 4.5 ns, before ``wl_en`` rose at ss,
+       1.45 V and -40 C, and the run failed.
+     - Breaks the model at ss
+     - ``rbl_done`` fires at 8 ns, which holds for a clock stage up to about 4.8 ns (2.65 ns at
+       that corner).
+     - model_corners sweep
+     - No
+   * - M7
+     - No two rows could ever overlap, since each row's select followed the address at one delay.
+     - Check cannot fail
+     - Each row's select rises and falls after the decoder block run's own delays
+       (``address_ns``, ``address_fall_ns``).
+     - With a deselect slower than the select (0.35 against 0.30 ns, typed in for the test), a
+       controller that holds ``wl_en`` across the edge gives "two wordlines high" 1,173 times in
+       run mode in a patched copy. The block runs at tt give 0.17 against 0.30 ns, so the old
+       row is off before the new one opens.
+     - Yes
+   * - M8
+     - The read testbench's stage figures leave out the 42 ps from ``wl15`` to ``rwl``, so they
+       add up to 3.199 ns against an access of 3.241 ns.
+     - Cosmetic
+     - None. The model's decoder stage runs from ``wl_en`` to ``rwl`` and is compared with that
+       span of the read, not with ``decoder_stage_ns``.
+     - 
+     - 
+
+Slips that still pass the controller bench, with no harm shown in the transistors: ``done_t``
+clocked by ``rwl``, ``we_en = write_q & wl_en`` and ``read_q <= ~we``.
 
 CPU time
 --------

@@ -121,3 +121,35 @@ with estimated wires had given 3.2 mV. The drawn line carries 12 fF of wire and 
 than the estimate, and precharge can only start once the wordline, the dummy wordline and the
 write enable have fallen, which leaves about 3 ns of the 4.5 ns minimum low time. The precharge
 devices went from 0.84 to 1.26 um, at a cost of 0.07 pJ a read.
+
+Model block runs that measured the wrong thing
+----------------------------------------------
+
+The first block runs of the model bench at tt, 1.62 V failed or misled in four ways, each seen in
+the run's own log:
+
+- The clock stage came out at 1.02 ns against 1.22 ns in the read testbench. The read testbench's
+  far reads flip the start toggle from 1 to 0, which runs through the other input of the toggle
+  logic. The clock block run now clocks two reads and takes the slower.
+- The decoder's enable driver, an ``o22ai_1``, had both of its second pair of inputs low, so
+  ``wl_en`` never rose. One input of that pair now sits high.
+- ``rbl_done`` came through three inverters from its source and so was inverted, and ``meas``
+  took ``td=lead_in`` as a name rather than a value. The column run now takes ``rbl_done`` from
+  the replica on a dummy row that rises with the wordline, and every measure takes values by
+  ``$&``.
+- At sf, -40 C and 1.62 V the cell flipped when its row opened in the bit-line run, and the cell
+  current read 0.003 uA. Precharge was off and ``blb`` floated at 0.42 V, so the open row was
+  written. A second source now holds ``blb`` at VDD.
+
+The error scan of the bench first took "errors = 0" and "gmin stepping failed" (followed by a
+converged true gmin step) for ngspice errors. It now looks for ``Error`` as a word, failed
+measures and aborted analyses.
+
+Model read timing and reset
+---------------------------
+
+The model first delayed every pin, ``rst_n`` too, by the whole clock stage, and passed levels
+held from time zero to nobody, since a level raises no event. The controller then never left
+reset in the model's read. Levels are now copied once at time zero. A later review showed that
+the delayed ``rst_n`` put resets meant for mid-access after ``sae`` (M4 in the design review),
+and the delay is now the clock stage less the clock buffer's insertion delay.

@@ -101,11 +101,52 @@ outside the n-well with no contact joining poly to diffusion.
 | Setup of ce, we, addr, din before the rising edge | 0.5 ns | 1 ns |
 | Hold of ce, we, addr, din after the rising edge | 1 ns | 1.5 ns |
 
-Inputs need hold time because the controller's flops see the clock through the macro's own clock
-buffer, and the data flops through a clock gate as well. At ss and -40 C the data flops' clock
+`rst_n` is released within the same window as the other inputs. Inputs need hold time because
+the controller's flops see the clock through the macro's own clock buffer, and the data flops
+through a clock gate as well. At ss and -40 C the data flops' clock
 arrives 0.54 ns after the clock pin at 1.62 V and 0.80 ns after it at 1.45 V. The march and address testbenches drive each input to its value only from the setup time
 before its edge to the hold time after it, and to the inverse level outside that window, so a
 sample taken early or late reads wrong data.
+
+## Model, controller bench and flow
+
+`model/ebers_model.sv` is a real-number model of the macro with its pins. It runs the
+controller's RTL itself, and puts the analog blocks in as delays and a bit-line ramp, one stage a
+line:
+
+| Stage | From, to | Block run |
+|---|---|---|
+| `clock_ns` | clock pin to `wl_en`, the slower of the two toggle directions | clock buffer and controller, loaded by the decoder and control driver |
+| `decoder_ns` | `wl_en` to the dummy wordline `rwl` | decoder, loaded by the replica |
+| `replica_ns` | `rwl` to `rbl_done` | replica, driven by the decoder, loaded by the control driver |
+| `sense_enable_ns` | `rbl_done` to `sae` | control driver into 16 drawn columns |
+| `output_ns` | `sae` to the latest `dout` | 16 drawn columns reading word 15 after word 0 |
+
+The access time is the sum of the five. The bit line falls at the cell current over the bit-line
+capacitance (both from one drawn column) while the row is open, up to the split that the column
+run sees at the latch inputs. A read with less than 120 mV of split at `sae`, two rows open at
+once, or the sense amplifiers isolated gives an unknown word. The model bench
+(`tools/model_bench.tcl`, bench `model`) writes the block decks of `model/blocks/` around the
+sign-off netlist at the row's corner, supply and mode, runs them, runs the model's read in Icarus
+on their figures, runs the transistor read testbench at the same point, and prints both access
+times and their difference.
+
+The controller bench (`tools/logic_bench.tcl`, bench `logic`) makes its own block runs at tt for
+1.62 V in run mode and 1.45 V in low-voltage mode, then runs `logic/ebers_ctrl_bench.sv` around
+the model in each mode: 3,000 fixed-seed random cycles of reads, writes and idle cycles at the
+minimum period, reads after writes to the same and other words, back-to-back reads of
+complementary addresses, and eight resets, at least three of them in mid-access, released in
+both clock phases. It checks every read against a reference memory, the hold of `dout`, that
+`sae` never rises in a write or idle cycle, that no two wordlines are high at once, and the order
+of precharge, isolation and write enable. `logic/ebers_ctrl_reset.sv` drives every input of the
+controller unknown, low and high, with the clock running and held, and counts outputs that are
+unknown or off their reset level after reset.
+
+`flow/run_flow.sh` (bench `flow`, `make flow`) takes the controller through OpenROAD-flow-scripts
+on sky130hd at the slow (`ss_n40C_1v44`, low-voltage clock) and fast (`ff_n40C_1v95`, run-mode
+clock) corners, then times the routed design with its parasitics at each corner alone, with a 5%
+derate. The input delays are the pin setup and hold above. Every output must settle within the
+clock stage that the access budget leaves it (1.15 ns in run mode, 4.95 ns in low-voltage mode).
 
 ## Results
 
@@ -182,7 +223,8 @@ The butterfly above is the butterfly testbench at tt, 1.45 V and -40 C without m
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Yosys,
-Magic, Tcl 8.6 with tcllib, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
+Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, and the
+SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
@@ -200,18 +242,25 @@ are committed with the tools that wrote them.
 | `make offset-sweep`, `make plot-offset` | `doc/sweeps/offset.csv`, `doc/plots/offset.png` |
 | `make crossings` | `doc/sweeps/crossings.csv` |
 | `make plot-column` | `doc/plots/column.png` |
+| `make model-supply`, `make plot-access` | `doc/sweeps/model_supply.csv`, `doc/plots/access_supply.png` |
+| `make model-corners` | `doc/sweeps/model_corners.csv` |
+| `make flow` | the controller's layout and timing in `build/flow/` |
 
 | Path | Contents |
 |---|---|
 | `spice/` | Hand-written subcircuits, one block a file |
 | `layout/ebers_column.tcl` | Column layout, Magic |
 | `rtl/ebers_ctrl.sv` | Controller |
+| `model/ebers_model.sv`, `model/blocks/` | Real-number model of the macro, its read testbench and block decks |
+| `logic/` | Controller bench and reset test, Icarus |
+| `flow/` | Controller's OpenROAD flow, constraints and timing |
 | `benches/` | ngspice testbenches |
 | `tools/snm.tcl` | Read noise margin from butterfly curves |
 | `tools/strip_check.tcl` | One-strip check of the drawn cell |
 | `tools/stimulus.tcl` | Pin stimulus and expected reads of the macro testbenches |
 | `tools/synth_ctrl.tcl`, `tools/ctrl_netlist.tcl` | Controller synthesis and its SPICE netlist |
+| `tools/model_bench.tcl`, `tools/model_blocks.tcl`, `tools/logic_bench.tcl` | Model and controller benches |
 | `tools/*_sweep.tcl`, `tools/crossings.tcl` | Sweeps and crossings runs |
 | `tests/` | Tests of the margin tool and the strip check; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
-| `doc/` | Design review, design failures, sweep results, plots |
+| `doc/` | Datasheet, design review, design failures, sweep results, plots |
