@@ -358,7 +358,9 @@ CPU time
 
 Times from the whole ``bash .ci/run`` on commit 5ec54f8 in a fresh clone, signoff on 7 cores for
 the macro beside 1 core for the column, each run timed from the writing of its deck to the end of
-its log. A run is one ngspice thread, so its wall time is its CPU time.
+its log. A run is one ngspice thread, so its wall time is its CPU time. The model, logic and flow
+benches and the two faults planted with them come from the run on commit 765c05b, timed from the
+command's start to the end of its log (the flow uses two cores).
 
 .. list-table::
    :header-rows: 1
@@ -428,10 +430,32 @@ its log. A run is one ngspice thread, so its wall time is its CPU time.
      - 68 s
      - 84 s
      - 34
+   * - model, run mode and low-voltage mode
+     - 2
+     - 263 s
+     - 331 s
+     - 9
+   * - logic, block runs in both modes and Icarus
+     - 1
+     - 146 s
+     - 146 s
+     - 2
+   * - flow
+     - 1
+     - 60 s
+     - 60 s
+     - 2
+   * - faults ``reversed_mode_switch`` and ``ungated_sense``
+     - 2
+     - 125 s
+     - 150 s
+     - 4
 
 The macro's configuration took 438 CPU-minutes and the whole CI run 65.4 minutes of wall time,
-under the 75 minutes asked for, against 57 to 65 minutes for the first cut with fewer benches. A
-whole-macro run holds 2.7 GB, so seven run at once in 24 GB beside the column's one.
+under the 75 minutes asked for, against 57 to 65 minutes for the first cut with fewer benches.
+With the model, logic and flow benches the whole run on commit 765c05b took 60.4 minutes of wall
+time and 410 CPU-minutes of user time. A whole-macro run holds 2.7 GB, so seven run at once in
+24 GB beside the column's one.
 
 The march was profiled at tt with ngspice's ``rusage`` before any change: 44 s of set-up,
 then 9,699 time points (1,507 rejected) and 50,942 Newton iterations in 620 s, 449 s of it in

@@ -155,9 +155,11 @@ controller and the testbench drivers as extracted kit cells, and the decoder, re
 drivers as schematics with junction areas and wire loads at the kit's 0.19 fF/um. The bit-cell
 margins come from the schematic cell, as the specification asks. signoff reports the macro rows
 "on the schematic" because part of each netlist is still schematic. Figures marked "sign-off"
-come from the whole `bash .ci/run` on commit 5ec54f8 in a fresh clone (`signoff run` of both
-configurations, 65 minutes), at the worst corner of those each row covers. The others come from
-single runs of `signoff sim signoff/ebers.toml BENCH` with the options shown and `--samples 0`.
+come from the whole `bash .ci/run` on commit 765c05b in a fresh clone (`signoff run` of both
+configurations, SIGNOFF PASS on both, 60 minutes), at the worst corner of those each row
+covers. The others come from single runs of `signoff sim signoff/ebers.toml BENCH` with the
+options shown and `--samples 0`. The datasheet (`doc/datasheet.rst`) gives the same figures as
+minimum, typical and maximum for each mode.
 
 | Figure | Limit | EBERS | Worst case | Run |
 |---|---|---|---|---|
@@ -170,7 +172,9 @@ single runs of `signoff sim signoff/ebers.toml BENCH` with the options shown and
 | Read access time, stretch | at most 3 ns | 4.32 ns, unmet | ss, -40 C | sign-off |
 | Read access time, typical | | 2.61 ns | tt, 1.8 V, 27 C | read, `--corner tt --at vdd=1.8 --at temp=27 --at lv_mode=0` |
 | Energy per read, worst legal sequence, controller included | at most 7 pJ | 6.84 pJ | tt, 1.8 V, 27 C | sign-off |
+| Energy per write, largest write of the read testbench | | 6.53 pJ | tt, 1.8 V, 27 C | sign-off, read testbench |
 | Standby leakage, clock stopped | at most 3 uA | 0.31 uA | ff, 1.98 V, 85 C | sign-off |
+| Standby leakage, typical | | 0.011 uA | tt, 1.8 V, 27 C | standby, `--corner tt --at vdd=1.8 --at temp=27` |
 | Write margin, mean over sigma, 200 samples | at least 6 | 8.14 | fs, 85 C, 1.45 V | sign-off |
 | Read noise margin, mean over sigma, 200 samples | at least 6 | 13.0 | sf, 85 C, 1.45 V | sign-off |
 | Read noise margin, mean over sigma, stretch | at least 7 | 13.0 | sf, 85 C, 1.45 V | sign-off |
@@ -188,6 +192,14 @@ single runs of `signoff sim signoff/ebers.toml BENCH` with the options shown and
 | Bit cell area, drawn | | 10.3 um2 | | sign-off, `signoff/column.toml` |
 | Column area, drawn | | 239 um2 | | sign-off, `signoff/column.toml` |
 | Controller cell area | at most 700 um2 | 611 um2 | | `make controller`, `build/ebers_ctrl.stat` |
+| Model access against the transistor read, run mode at 1.62 V | within 15% | 0.38% (3.23 against 3.24 ns) | tt | sign-off, model bench |
+| Model access against the transistor read, low-voltage mode at 1.45 V | within 15% | 0.11% (4.42 against 4.42 ns) | tt | sign-off, model bench |
+| Controller bench failures, 3,000 cycles in each mode | 0 | 0 | tt block runs | sign-off, logic bench |
+| Controller outputs unknown or off their level after reset | 0 | 0 | | sign-off, logic bench |
+| Routing violations of the controller | 0 | 0 | | sign-off, flow |
+| Worst setup slack of the routed controller | at least 0 | 0.152 ns | ss, 1.44 V, low-voltage clock | sign-off, flow |
+| Worst hold slack of the routed controller | at least 0 | 0.304 ns | ss, 1.44 V | sign-off, flow |
+| Derate under which the slacks were timed | at least 5% | 5% | both corners | sign-off, flow |
 
 The energy row is met, but not the 6.3 pJ budget that leaves room under the limit. A copy of the
 read testbench with one supply per block, on the drawn column before the output-latch change,
@@ -213,7 +225,59 @@ opposite sides of the well would see, takes it to 11.1 sigma, shrinking one lobe
 
 ![Read and write margin against pull-down offset](doc/plots/offset.png)
 
-The rows still open stand in `signoff/pending`, each with its reason.
+No row is open, so `signoff/pending` lists none. The stretch rows are printed and gate nothing:
+the 3 ns access stretch is unmet (4.32 ns), the 7 sigma read-margin stretch is met.
+
+### Model against the transistors
+
+The model's access time at the points of the access rows, as a record. The model figures come
+from `make model-corners` (`doc/sweeps/model_corners.csv`), block runs at each corner and
+temperature. The transistor figures are the sign-off read testbench's on the same points. The
+two agree within 1.8% everywhere. The gated comparison is the model bench at tt (rows
+`model_run`, `model_lv`).
+
+| Corner | Temperature | Mode, supply | Model (ns) | Transistors (ns) | Difference |
+|---|---|---|---|---|---|
+| tt | -40 C | run, 1.62 V | 3.41 | 3.44 | -1.0% |
+| tt | 85 C | run, 1.62 V | 3.12 | 3.14 | -0.7% |
+| tt | -40 C | low-voltage, 1.45 V | 5.01 | 5.01 | +0.0% |
+| tt | 85 C | low-voltage, 1.45 V | 4.09 | 4.08 | +0.1% |
+| ss | -40 C | run, 1.62 V | 4.33 | 4.32 | +0.2% |
+| ss | 85 C | run, 1.62 V | 3.95 | 3.95 | -0.2% |
+| ss | -40 C | low-voltage, 1.45 V | 6.74 | 6.69 | +0.7% |
+| ss | 85 C | low-voltage, 1.45 V | 5.32 | 5.32 | +0.0% |
+| ff | -40 C | run, 1.62 V | 2.72 | 2.77 | -1.8% |
+| ff | 85 C | run, 1.62 V | 2.54 | 2.56 | -0.9% |
+| ff | -40 C | low-voltage, 1.45 V | 3.84 | 3.84 | -0.1% |
+| ff | 85 C | low-voltage, 1.45 V | 3.25 | 3.25 | +0.0% |
+| sf | -40 C | run, 1.62 V | 3.89 | 3.89 | +0.1% |
+| sf | 85 C | run, 1.62 V | 3.26 | 3.28 | -0.8% |
+| sf | -40 C | low-voltage, 1.45 V | 6.21 | 6.20 | +0.3% |
+| sf | 85 C | low-voltage, 1.45 V | 4.38 | 4.39 | -0.3% |
+| fs | -40 C | run, 1.62 V | 3.16 | 3.18 | -0.4% |
+| fs | 85 C | run, 1.62 V | 3.08 | 3.10 | -0.5% |
+| fs | -40 C | low-voltage, 1.45 V | 4.47 | 4.47 | +0.0% |
+| fs | 85 C | low-voltage, 1.45 V | 4.03 | 4.01 | +0.6% |
+
+![Model access time against supply](doc/plots/access_supply.png)
+
+The plot is `make model-supply` (`doc/sweeps/model_supply.csv`) and `make plot-access`: the model
+at tt, 27 C and at ss, -40 C, in both modes, from 1.45 to 1.98 V.
+
+### Planted faults
+
+Each is a patch that sign-off applies to a copy of the project, and each must fail its row.
+
+| Fault | Slip | Caught by | In the sign-off run |
+|---|---|---|---|
+| `swapped_widths` | pull-down and pass-gate widths swapped in the bit cell | `read_margin` | fails |
+| `pulldown_island` | one pull-down drawn on its own active island | `make strip-check`, column configuration | fails |
+| `reversed_mode_switch` | gates of the low-voltage replica load switch swapped | `lv_stretch` | 0.81 to 0.86 against at least 1.1 |
+| `ungated_sense` | `read_q` registered from `ce` alone, so `sae` fires in writes | `logic_bench` | 5,048 failures |
+
+The mode switch fault moves the model too: at tt and 1.45 V in low-voltage mode its replica
+stage falls from 0.71 to 0.60 ns and the model's access from 4.42 to 4.31 ns (model bench
+without its transistor read, on a patched copy).
 
 ![Read butterfly of the bit cell](doc/plots/butterfly.png)
 
