@@ -13,12 +13,12 @@ set folder [dict get $run folder]
 foreach {mode vdd} {run 1.62 low_voltage 1.45} {
     set mode_run [model_blocks::at_supply $run [file join $folder $mode] $vdd \
                       [expr {$mode eq "low_voltage"}]]
-    set stages [model_blocks::run_all $mode_run]
+    set arguments [model_blocks::plusargs $mode_run [model_blocks::run_all $mode_run]]
     set plusargs($mode) [file join $folder $mode.plusargs]
     set file [open $plusargs($mode) w]
-    puts $file [join [model_blocks::plusargs $mode_run $stages] \n]
+    puts $file [join $arguments \n]
     close $file
-    puts "$mode: [join [model_blocks::plusargs $mode_run $stages]]"
+    puts "$mode: [join $arguments]"
 }
 
 # Benches; their figures pass through

@@ -10,7 +10,6 @@ source [file join $root tools model_blocks.tcl]
 set blocks_only [expr {[info exists env(SIGNOFF_TRANSISTOR)] && $env(SIGNOFF_TRANSISTOR) == 0}]
 
 set run [model_blocks::environment]
-set mode [dict get $run lv_mode]
 
 # Block runs
 set stages [model_blocks::run_all $run]

@@ -8,6 +8,10 @@ namespace eval model_blocks {
     # the specification's 20 mV limit on the offset sigma.
     variable sense_split_mv 120
 
+    # Stage values that the model takes, each positive
+    variable stage_names {clock_ns insertion_ns address_ns address_fall_ns decoder_ns replica_ns
+                          sense_enable_ns output_ns cell_current_ua bitline_ff isolation_split_mv}
+
     # Decks in the order they run, and the figures each must print
     variable decks {
         bitline {bitline_ff cell_current_ua cell_node_mv}
@@ -107,9 +111,9 @@ proc model_blocks::expand {path supplied} {
     return $lines
 }
 
-# Writes TITLE's deck into the run folder with the corner's header, PARAMETERS and the
-# netlist, runs ngspice on it, and returns the figures it printed.
-proc model_blocks::simulate {run name source parameters} {
+# Writes the deck NAME into the run folder with the corner's header and the netlist, runs
+# ngspice on it, and returns the figures it printed.
+proc model_blocks::simulate {run name source} {
     set folder [dict get $run folder]
     set supplied [netlist_cells [dict get $run netlist]]
 
@@ -129,9 +133,6 @@ proc model_blocks::simulate {run name source parameters} {
     puts $file "EBERS model bench: $name at [dict get $run vdd] V, lv_mode [dict get $run lv_mode]"
     puts $file ".include [dict get $run header]"
     puts $file ".param lv_mode=[dict get $run lv_mode]"
-    foreach {parameter value} $parameters {
-        puts $file ".param $parameter=$value"
-    }
     puts $file ".include [dict get $run netlist]"
     puts $file [join $kept \n]
     close $file
@@ -194,17 +195,17 @@ proc model_blocks::take {figures names deck} {
 proc model_blocks::run_all {run} {
     variable root
     variable decks
+    variable stage_names
     set stages [dict create]
     foreach {deck names} $decks {
         set source [file join $root model blocks $deck.sp]
-        set figures [simulate $run $deck $source {}]
+        set figures [simulate $run $deck $source]
         set stages [dict merge $stages [take $figures $names $deck]]
     }
     if {[dict get $stages outputs_switched] != 16} {
         error "only [dict get $stages outputs_switched] of 16 outputs switched in the column block run"
     }
-    foreach name {clock_ns insertion_ns address_ns address_fall_ns decoder_ns replica_ns
-                  sense_enable_ns output_ns bitline_ff cell_current_ua isolation_split_mv} {
+    foreach name $stage_names {
         if {[dict get $stages $name] <= 0} {
             error "block run figure $name = [dict get $stages $name] is not positive"
         }
@@ -220,9 +221,9 @@ proc model_blocks::kit_verilog {} {
 # Plusargs that hand the block runs' figures to the model
 proc model_blocks::plusargs {run stages} {
     variable sense_split_mv
+    variable stage_names
     set arguments {}
-    foreach name {clock_ns insertion_ns address_ns address_fall_ns decoder_ns replica_ns
-                  sense_enable_ns output_ns cell_current_ua bitline_ff isolation_split_mv} {
+    foreach name $stage_names {
         lappend arguments "+$name=[dict get $stages $name]"
     }
     lappend arguments "+sense_split_mv=$sense_split_mv" "+lv_mode=[dict get $run lv_mode]"
@@ -241,17 +242,12 @@ proc model_blocks::run_model {run stages} {
     if {[catch {exec vvp -n $image {*}[plusargs $run $stages] 2>@1} output]} {
         error "the model's read failed: $output"
     }
-    set file [open [file join $folder model_read.log] w]
+    set log [file join $folder model_read.log]
+    set file [open $log w]
     puts $file $output
     close $file
 
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    set result [take $figures {access_ns read_errors split_mv} "model read"]
+    set result [take [figures $log $image] {access_ns read_errors split_mv} "model read"]
     if {[dict get $result read_errors] != 0} {
         error "the model read [dict get $result read_errors] words wrong, see model_read.log"
     }
@@ -260,7 +256,7 @@ proc model_blocks::run_model {run stages} {
 
 proc model_blocks::run_read {run} {
     variable root
-    set figures [simulate $run read [file join $root benches read.sp] {}]
+    set figures [simulate $run read [file join $root benches read.sp]]
     set result [take $figures {access_ns errors bits_switched} "transistor read"]
     if {[dict get $result errors] != 0 || [dict get $result bits_switched] != 16} {
         error "the transistor read failed: errors [dict get $result errors],\

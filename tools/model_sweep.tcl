@@ -58,6 +58,21 @@ proc sweep {corner points out} {
 set columns {clock_ns decoder_ns replica_ns sense_enable_ns output_ns cell_current_ua bitline_ff
              model_split_mv model_access_ns}
 
+# Table rows of one corner's runs, the point as its run folder names it
+proc table_rows {corner results} {
+    global columns
+    set rows {}
+    foreach result $results {
+        lassign $result mode vdd temp figures
+        set row [list $corner $temp [format %.0f $mode] $vdd]
+        foreach column $columns {
+            lappend row [dict get $figures $column]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 switch -- $what {
     supply {
         # both modes over the whole supply range, typical and slow-cold
@@ -65,14 +80,7 @@ switch -- $what {
         set rows {}
         foreach {corner temp} {tt 27 ss -40} {
             set points [list "vdd=[join $supplies ,]" "lv_mode=0,1" "temp=$temp"]
-            foreach result [sweep $corner $points build/sweep/model_supply_$corner] {
-                lassign $result mode vdd run_temp figures
-                set row [list $corner $run_temp [format %.0f $mode] $vdd]
-                foreach column $columns {
-                    lappend row [dict get $figures $column]
-                }
-                lappend rows $row
-            }
+            lappend rows {*}[table_rows $corner [sweep $corner $points build/sweep/model_supply_$corner]]
         }
         set path doc/sweeps/model_supply.csv
     }
@@ -82,14 +90,8 @@ switch -- $what {
         foreach corner {tt ss ff sf fs} {
             foreach {mode vdd} {0 1.62 1 1.45} {
                 set points [list "vdd=$vdd" "lv_mode=$mode" "temp=-40,85"]
-                foreach result [sweep $corner $points build/sweep/model_corners_${corner}_$mode] {
-                    lassign $result run_mode run_vdd temp figures
-                    set row [list $corner $temp $mode $vdd]
-                    foreach column $columns {
-                        lappend row [dict get $figures $column]
-                    }
-                    lappend rows $row
-                }
+                set out build/sweep/model_corners_${corner}_$mode
+                lappend rows {*}[table_rows $corner [sweep $corner $points $out]]
             }
         }
         set path doc/sweeps/model_corners.csv
