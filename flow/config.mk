@@ -18,10 +18,17 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v44.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-# The 4 um margin keeps the pins on met3 clear of the power stripes' via stacks at the core
-# edge. With the default margin the router spent minutes on spacing markers between the two.
-export CORE_UTILIZATION = 20
-export CORE_MARGIN = 4
+# The block is as wide as the 16 columns above it, and its die, core and pins come from the
+# flow script, which reads the column's pitch and ports. It routes on met1 to met3 alone with
+# met1 rails and no grid above them, so the macro's met4 straps and dout runs pass over it.
+export MAX_ROUTING_LAYER = met3
+export MIN_CLK_ROUTING_LAYER = met1
+export PDN_TCL = $(PROJECT_ROOT)/flow/pdn.tcl
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
+# The rails have no source until the macro's straps land on them, so the flow's IR-drop
+# analysis, which needs one, is left to the macro.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 # Cells
 # Delay cells are kept out, as in the controller's own synthesis. As hold buffers they add
@@ -29,12 +36,14 @@ export CORE_MARGIN = 4
 # so hold repair gives up.
 export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal*
 
-# Ports and clock tree
-# The tree is built on clk alone. The kit clock gate drives the 16 data flops itself, as in the
-# controller's own netlist, because a tree behind it doubles their clock latency and breaks the
-# inputs' hold time at the slow corner.
-export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -clk_nets clk
+# Ports and clock
+# Ports are not buffered, since each output drives its block's own buffer and an input
+# buffer would cost read energy. The RTL's own clock root drives every flop and is kept
+# through the flow's buffer removal, so the tree built on clk reaches that one buffer and
+# adds no level. The kit clock gate drives the 16 data flops itself.
+export DONT_BUFFER_PORTS = 1
+export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep_clock.tcl
+export CTS_ARGS = -repair_clock_nets -no_insertion_delay -dont_use_dummy_load -clk_nets clk
 
 # Repair
 export SETUP_SLACK_MARGIN = 0.05

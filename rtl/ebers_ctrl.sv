@@ -30,9 +30,19 @@ module ebers_ctrl (
   logic pending;
   logic write_enable;
   logic data_clk;
+  logic clock;
+
+  // Clock root
+  // One kit clock buffer drives every flop and the clock gate. The flow keeps it and builds
+  // no tree behind it, since a tree of two levels costs a read more than it saves in skew
+  // over a block 40 um wide.
+  sky130_fd_sc_hd__clkbuf_4 clock_root (
+      .A(clk),
+      .X(clock)
+  );
 
   // Address
-  always_ff @(posedge clk) begin
+  always_ff @(posedge clock) begin
     addr_q <= addr;
   end
 
@@ -43,7 +53,7 @@ module ebers_ctrl (
   assign write_enable = ce & we;
 
   sky130_fd_sc_hd__dlclkp_4 data_gate (
-      .CLK (clk),
+      .CLK (clock),
       .GATE(write_enable),
       .GCLK(data_clk)
   );
@@ -53,7 +63,7 @@ module ebers_ctrl (
   end
 
   // Access start
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n) begin
       read_q  <= 1'b0;
       write_q <= 1'b0;
@@ -66,7 +76,7 @@ module ebers_ctrl (
   end
 
   // End of the clock-high phase
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(negedge clock or negedge rst_n) begin
     if (!rst_n) stop_t <= 1'b0;
     else        stop_t <= start_t;
   end

@@ -3,11 +3,14 @@
 .subckt ebers_control_driver pre_n_in read_in rbl_done sa_iso_in we_en_in pre_n sae sa_iso we_en vdd vss
 
 * sense enable, rbl_done gated by the registered read
-* Two stages into some 120 fF of tails, isolation and restore gates and
+* Two stages into some 160 fF of tails, isolation and restore gates and
 * wire. The NAND input adds about 5 fF
 * to rbl_done, which the replica detector is sized to drive.
+* The driver is skewed 4/12 for the rising edge. The drawn sense amplifiers
+* add about 45 fF of wire over the estimate and the drawn fingers are 1 um
+* wide, and 5/10 then took 0.30 ns at ss.
 xsae_gate rbl_done read_in sae_n vdd vss ebers_nand2 wn=2.0 wp=2.0
-xsae_drive sae_n sae vdd vss ebers_inv wn=5.0 wp=10.0
+xsae_drive sae_n sae vdd vss ebers_inv wn=4.0 wp=12.0
 
 * isolation for writes, 32 pass devices
 xiso1 sa_iso_in sa_iso_n vdd vss ebers_inv wn=0.84 wp=1.68

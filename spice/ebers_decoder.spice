@@ -9,36 +9,36 @@ xpg_right vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.133 as=0.067
 .subckt ebers_decoder addr_q0 addr_q1 addr_q2 addr_q3 wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss
 
-* address true and complement
-xa0_n addr_q0 a0_n vdd vss ebers_inv
-xa0_t a0_n    a0_t vdd vss ebers_inv
-xa1_n addr_q1 a1_n vdd vss ebers_inv
-xa1_t a1_n    a1_t vdd vss ebers_inv
-xa2_n addr_q2 a2_n vdd vss ebers_inv
-xa2_t a2_n    a2_t vdd vss ebers_inv
-xa3_n addr_q3 a3_n vdd vss ebers_inv
-xa3_t a3_n    a3_t vdd vss ebers_inv
+* address true and complement, sized for the drawn address buses
+xa0_n addr_q0 a0_n vdd vss ebers_inv wn=0.84 wp=1.68
+xa0_t a0_n    a0_t vdd vss ebers_inv wn=0.84 wp=1.68
+xa1_n addr_q1 a1_n vdd vss ebers_inv wn=0.84 wp=1.68
+xa1_t a1_n    a1_t vdd vss ebers_inv wn=0.84 wp=1.68
+xa2_n addr_q2 a2_n vdd vss ebers_inv wn=0.84 wp=1.68
+xa2_t a2_n    a2_t vdd vss ebers_inv wn=0.84 wp=1.68
+xa3_n addr_q3 a3_n vdd vss ebers_inv wn=0.84 wp=1.68
+xa3_t a3_n    a3_t vdd vss ebers_inv wn=0.84 wp=1.68
 
 * low predecode, addr_q[1:0]
 xlow_nand0 a1_n a0_n low_n0 vdd vss ebers_nand2
 xlow_nand1 a1_n a0_t low_n1 vdd vss ebers_nand2
 xlow_nand2 a1_t a0_n low_n2 vdd vss ebers_nand2
 xlow_nand3 a1_t a0_t low_n3 vdd vss ebers_nand2
-* each line feeds four row NAND3s
-xlow0 low_n0 low0 vdd vss ebers_inv wn=0.84 wp=1.68
-xlow1 low_n1 low1 vdd vss ebers_inv wn=0.84 wp=1.68
-xlow2 low_n2 low2 vdd vss ebers_inv wn=0.84 wp=1.68
-xlow3 low_n3 low3 vdd vss ebers_inv wn=0.84 wp=1.68
+* each line feeds four row NAND3s over about 70 um of bus
+xlow0 low_n0 low0 vdd vss ebers_inv wn=1.26 wp=2.52
+xlow1 low_n1 low1 vdd vss ebers_inv wn=1.26 wp=2.52
+xlow2 low_n2 low2 vdd vss ebers_inv wn=1.26 wp=2.52
+xlow3 low_n3 low3 vdd vss ebers_inv wn=1.26 wp=2.52
 
 * high predecode, addr_q[3:2]
 xhigh_nand0 a3_n a2_n high_n0 vdd vss ebers_nand2
 xhigh_nand1 a3_n a2_t high_n1 vdd vss ebers_nand2
 xhigh_nand2 a3_t a2_n high_n2 vdd vss ebers_nand2
 xhigh_nand3 a3_t a2_t high_n3 vdd vss ebers_nand2
-xhigh0 high_n0 high0 vdd vss ebers_inv wn=0.84 wp=1.68
-xhigh1 high_n1 high1 vdd vss ebers_inv wn=0.84 wp=1.68
-xhigh2 high_n2 high2 vdd vss ebers_inv wn=0.84 wp=1.68
-xhigh3 high_n3 high3 vdd vss ebers_inv wn=0.84 wp=1.68
+xhigh0 high_n0 high0 vdd vss ebers_inv wn=1.26 wp=2.52
+xhigh1 high_n1 high1 vdd vss ebers_inv wn=1.26 wp=2.52
+xhigh2 high_n2 high2 vdd vss ebers_inv wn=1.26 wp=2.52
+xhigh3 high_n3 high3 vdd vss ebers_inv wn=1.26 wp=2.52
 
 * dummy predecode for wl_en
 * six gates against four on the address path, so the enable always arrives
@@ -46,30 +46,30 @@ xhigh3 high_n3 high3 vdd vss ebers_inv wn=0.84 wp=1.68
 xenable1 wl_en   enable1 vdd vss ebers_inv
 xenable2 enable1 enable2 vdd vss ebers_inv
 xenable3 enable2 vdd enable3 vdd vss ebers_nand2
-xenable4 enable3 enable4 vdd vss ebers_inv
-xenable5 enable4 enable5 vdd vss ebers_inv wn=0.84 wp=1.68
-* drives 17 row NAND3 inputs
-xenable6 enable5 enable  vdd vss ebers_inv wn=2.0 wp=4.0
-cwire_enable enable vss 11f
+xenable4 enable3 enable4 vdd vss ebers_inv wn=0.84 wp=1.68
+xenable5 enable4 enable5 vdd vss ebers_inv wn=1.26 wp=2.52
+* drives 17 row NAND3 inputs and about 15 fF of bus
+xenable6 enable5 enable  vdd vss ebers_inv wn=3.0 wp=6.0
 
 * rows
 * row NAND3 then driver, 1.2/2.4 um for about 30 fF of wordline
-xrow_nand0  low0 high0 enable row_n0  vdd vss ebers_nand3
-xrow_nand1  low1 high0 enable row_n1  vdd vss ebers_nand3
-xrow_nand2  low2 high0 enable row_n2  vdd vss ebers_nand3
-xrow_nand3  low3 high0 enable row_n3  vdd vss ebers_nand3
-xrow_nand4  low0 high1 enable row_n4  vdd vss ebers_nand3
-xrow_nand5  low1 high1 enable row_n5  vdd vss ebers_nand3
-xrow_nand6  low2 high1 enable row_n6  vdd vss ebers_nand3
-xrow_nand7  low3 high1 enable row_n7  vdd vss ebers_nand3
-xrow_nand8  low0 high2 enable row_n8  vdd vss ebers_nand3
-xrow_nand9  low1 high2 enable row_n9  vdd vss ebers_nand3
-xrow_nand10 low2 high2 enable row_n10 vdd vss ebers_nand3
-xrow_nand11 low3 high2 enable row_n11 vdd vss ebers_nand3
-xrow_nand12 low0 high3 enable row_n12 vdd vss ebers_nand3
-xrow_nand13 low1 high3 enable row_n13 vdd vss ebers_nand3
-xrow_nand14 low2 high3 enable row_n14 vdd vss ebers_nand3
-xrow_nand15 low3 high3 enable row_n15 vdd vss ebers_nand3
+* enable is the last input to arrive, so it takes the device next to the output
+xrow_nand0  enable high0 low0 row_n0  vdd vss ebers_nand3
+xrow_nand1  enable high0 low1 row_n1  vdd vss ebers_nand3
+xrow_nand2  enable high0 low2 row_n2  vdd vss ebers_nand3
+xrow_nand3  enable high0 low3 row_n3  vdd vss ebers_nand3
+xrow_nand4  enable high1 low0 row_n4  vdd vss ebers_nand3
+xrow_nand5  enable high1 low1 row_n5  vdd vss ebers_nand3
+xrow_nand6  enable high1 low2 row_n6  vdd vss ebers_nand3
+xrow_nand7  enable high1 low3 row_n7  vdd vss ebers_nand3
+xrow_nand8  enable high2 low0 row_n8  vdd vss ebers_nand3
+xrow_nand9  enable high2 low1 row_n9  vdd vss ebers_nand3
+xrow_nand10 enable high2 low2 row_n10 vdd vss ebers_nand3
+xrow_nand11 enable high2 low3 row_n11 vdd vss ebers_nand3
+xrow_nand12 enable high3 low0 row_n12 vdd vss ebers_nand3
+xrow_nand13 enable high3 low1 row_n13 vdd vss ebers_nand3
+xrow_nand14 enable high3 low2 row_n14 vdd vss ebers_nand3
+xrow_nand15 enable high3 low3 row_n15 vdd vss ebers_nand3
 xdriver0  row_n0  wl0  vdd vss ebers_inv wn=1.2 wp=2.4
 xdriver1  row_n1  wl1  vdd vss ebers_inv wn=1.2 wp=2.4
 xdriver2  row_n2  wl2  vdd vss ebers_inv wn=1.2 wp=2.4
@@ -90,7 +90,7 @@ xdriver15 row_n15 wl15 vdd vss ebers_inv wn=1.2 wp=2.4
 * dummy row, inputs tied active
 * the driver is 17% weaker than a real row's, so rwl trails every wordline
 * by some tens of ps and the replica can never fire or release early
-xrow_dummy vdd vdd enable row_dummy_n vdd vss ebers_nand3
+xrow_dummy enable vdd vdd row_dummy_n vdd vss ebers_nand3
 xdriver_dummy row_dummy_n rwl vdd vss ebers_inv wn=1.0 wp=2.0
 
 * dummy wordline load, the pass gates of 16 cells
@@ -110,7 +110,5 @@ xload12 rwl vss ebers_decoder_load
 xload13 rwl vss ebers_decoder_load
 xload14 rwl vss ebers_decoder_load
 xload15 rwl vss ebers_decoder_load
-* full array width, as a drawn wordline, 0.96 fF in each column
-cwire_rwl rwl vss 16f
 
 .ends ebers_decoder

@@ -4,11 +4,8 @@
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 lv_mode
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
 
-* clock into the controller flops
-xclock clk vss vss vdd vdd clock sky130_fd_sc_hd__clkbuf_4
-
-* controller, standard cells
-xcontrol clock rst_n ce we addr0 addr1 addr2 addr3
+* controller, the routed standard cells with their own clock tree
+xcontrol clk rst_n ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 rwl rbl_done
 + addr_q0 addr_q1 addr_q2 addr_q3
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15
@@ -64,7 +61,6 @@ cwire_sae    sae    vss 12f
 cwire_sa_iso sa_iso vss 12f
 cwire_we_en  we_en  vss 12f
 cwire_rst_n  rst_n  vss 12f
-cwire_clock  clock  vss 10f
 * rbl_done runs back from the replica at the far end
 cwire_rbl_done rbl_done vss 11f
 * din_q runs from the controller to each write driver, 40 um on average
@@ -84,5 +80,23 @@ cwire_din_q12 din_q12 vss 8f
 cwire_din_q13 din_q13 vss 8f
 cwire_din_q14 din_q14 vss 8f
 cwire_din_q15 din_q15 vss 8f
+* dout runs straight down on met4 past the control drivers and the controller to
+* its pin, about 50 um at 0.1 fF/um, the figure of an isolated line
+cwire_dout0 dout0 vss 5f
+cwire_dout1 dout1 vss 5f
+cwire_dout2 dout2 vss 5f
+cwire_dout3 dout3 vss 5f
+cwire_dout4 dout4 vss 5f
+cwire_dout5 dout5 vss 5f
+cwire_dout6 dout6 vss 5f
+cwire_dout7 dout7 vss 5f
+cwire_dout8 dout8 vss 5f
+cwire_dout9 dout9 vss 5f
+cwire_dout10 dout10 vss 5f
+cwire_dout11 dout11 vss 5f
+cwire_dout12 dout12 vss 5f
+cwire_dout13 dout13 vss 5f
+cwire_dout14 dout14 vss 5f
+cwire_dout15 dout15 vss 5f
 
 .ends ebers_macro

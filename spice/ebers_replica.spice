@@ -13,14 +13,14 @@ xpd zero vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=
 xpre rbl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.29
 
 * replica column
-* two cells pull, so the detector trips near VDD/2 while a real bit line
-* has lost about a quarter of VDD
+* three cells pull, against the 13 fF of drawn replica line, so the line
+* and its detector fit 0.6 ns at ss and leave the sense-enable gate its share
 * At 1.45 V the detector inverters take most of the replica delay, so the
 * low-voltage load line stretches it by only about a fifth.
 xpull0 rbl rwl vdd vss ebers_replica_cell
 xpull1 rbl rwl vdd vss ebers_replica_cell
-* the other 14 rows load the line like a real column
-xidle2  rbl vss vdd vss ebers_replica_cell
+xpull2 rbl rwl vdd vss ebers_replica_cell
+* the other 13 rows load the line like a real column
 xidle3  rbl vss vdd vss ebers_replica_cell
 xidle4  rbl vss vdd vss ebers_replica_cell
 xidle5  rbl vss vdd vss ebers_replica_cell
@@ -34,7 +34,6 @@ xidle12 rbl vss vdd vss ebers_replica_cell
 xidle13 rbl vss vdd vss ebers_replica_cell
 xidle14 rbl vss vdd vss ebers_replica_cell
 xidle15 rbl vss vdd vss ebers_replica_cell
-cwire_rbl rbl vss 11f
 
 * low-voltage load, a second replica line switched on by lv_mode
 xlv_n lv_mode lv_mode_n vdd vss ebers_inv
@@ -57,11 +56,12 @@ xload12 rbl_lv vss vdd vss ebers_replica_cell
 xload13 rbl_lv vss vdd vss ebers_replica_cell
 xload14 rbl_lv vss vdd vss ebers_replica_cell
 xload15 rbl_lv vss vdd vss ebers_replica_cell
-cwire_rbl_lv rbl_lv vss 11f
 
 * detector
-xdetect rbl detect_n vdd vss ebers_inv
-xdetect_buffer detect_n detect vdd vss ebers_inv
-xdone detect rbl_done vdd vss ebers_inv wn=0.84 wp=1.68
+* A wide first pull-up restores detect_n fast once rbl trips, and each stage
+* grows about twice into the sense-enable gate and the rbl_done wire.
+xdetect rbl detect_n vdd vss ebers_inv wn=0.42 wp=1.26
+xdetect_buffer detect_n detect vdd vss ebers_inv wn=0.84 wp=1.68
+xdone detect rbl_done vdd vss ebers_inv wn=1.68 wp=3.36
 
 .ends ebers_replica

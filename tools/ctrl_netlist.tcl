@@ -12,11 +12,11 @@ if {[catch {package require json}]} {
     fail "the json package of tcllib is missing (apt-get install tcllib)"
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh tools/ctrl_netlist.tcl NETLIST.json OUT.spice"
+if {[llength $argv] ni {2 3}} {
+    puts stderr "usage: tclsh tools/ctrl_netlist.tcl NETLIST.json OUT.spice ?ORDER.json?"
     exit 2
 }
-lassign $argv json_path spice_path
+lassign $argv json_path spice_path order_path
 
 if {![info exists ::env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
@@ -120,44 +120,69 @@ proc wrapped {head nodes tail} {
     return [join $lines \n]
 }
 
-# Yosys JSON
-if {[catch {open $json_path r} channel]} {
-    fail "cannot read $json_path: $channel"
+# Yosys JSON, its top module
+proc top_module {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} design] || ![dict exists $design modules]} {
+        fail "$path is not a Yosys JSON netlist"
+    }
+    if {[catch {
+        set modules [dict get $design modules]
+        set top ""
+        set designs {}
+        dict for {name module} $modules {
+            set attributes {}
+            if {[dict exists $module attributes]} {
+                set attributes [dict get $module attributes]
+            }
+            if {[dict exists $attributes blackbox]} continue
+            lappend designs $name
+            if {[dict exists $attributes top] && [string trimleft [dict get $attributes top] 0] ne ""} {
+                set top $name
+            }
+        }
+        if {$top eq "" && [llength $designs] == 1} {
+            set top [lindex $designs 0]
+        }
+        if {$top eq ""} {
+            error "no top module"
+        }
+        set module [dict get $modules $top]
+        foreach key {ports cells netnames} {
+            dict get $module $key
+        }
+    } message]} {
+        fail "$path is not a Yosys JSON netlist ($message)"
+    }
+    return [list $top $module $modules]
 }
-set text [read $channel]
-close $channel
-if {[catch {json::json2dict $text} design] || ![dict exists $design modules]} {
-    fail "$json_path is not a Yosys JSON netlist"
-}
+
+lassign [top_module $json_path] top module modules
+set ports [dict get $module ports]
+set cells [dict get $module cells]
+set netnames [dict get $module netnames]
 set kit_pins [read_kit $kit_spice]
 
-if {[catch {
-    set modules [dict get $design modules]
-    set top ""
-    set designs {}
-    dict for {name module} $modules {
-        set attributes {}
-        if {[dict exists $module attributes]} {
-            set attributes [dict get $module attributes]
+# Port order of the subcircuit
+# A routed netlist lists its ports in its own order, so the order of the source, from
+# the third argument, is kept where one is given.
+set port_order [dict keys $ports]
+if {$order_path ne ""} {
+    lassign [top_module $order_path] order_top order_module
+    set port_order [dict keys [dict get $order_module ports]]
+    if {[lsort $port_order] ne [lsort [dict keys $ports]]} {
+        fail "the ports of $order_path differ from those of $json_path"
+    }
+    foreach name $port_order {
+        set width [llength [dict get $order_module ports $name bits]]
+        if {$width != [llength [dict get $ports $name bits]]} {
+            fail "port $name is $width bits wide in $order_path but not in $json_path"
         }
-        if {[dict exists $attributes blackbox]} continue
-        lappend designs $name
-        if {[dict exists $attributes top] && [string trimleft [dict get $attributes top] 0] ne ""} {
-            set top $name
-        }
     }
-    if {$top eq "" && [llength $designs] == 1} {
-        set top [lindex $designs 0]
-    }
-    if {$top eq ""} {
-        error "no top module"
-    }
-    set module [dict get $modules $top]
-    set ports [dict get $module ports]
-    set cells [dict get $module cells]
-    set netnames [dict get $module netnames]
-} message]} {
-    fail "$json_path is not a Yosys JSON netlist ($message)"
 }
 
 # Port nets
@@ -187,8 +212,8 @@ foreach pass {input output} {
         }
     }
 }
-dict for {name port} $ports {
-    lappend port_nodes {*}[port_bit_names $name $port]
+foreach name $port_order {
+    lappend port_nodes {*}[port_bit_names $name [dict get $ports $name]]
 }
 
 # Inner nets

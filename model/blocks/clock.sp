@@ -1,4 +1,4 @@
-EBERS block run: clock pin to wl_en, macro clock buffer and controller
+EBERS block run: clock pin to wl_en through the routed controller and its clock tree
 
 * The controller is reset, then two reads are clocked, so the start toggle
 * rises in one and falls in the other, and the slower gives the stage. The
@@ -27,10 +27,7 @@ vsource_done source_done 0 pwl(0 0 8n 0 8.1n {vdd} 9n {vdd} 9.1n 0)
 rsource_done source_done drive_done 50
 xdrive_done drive_done 0 0 vbench vbench rbl_done sky130_fd_sc_hd__buf_2
 
-xclock clk 0 0 vdd vdd clock sky130_fd_sc_hd__clkbuf_4
-cwire_clock clock 0 10f
-
-xcontrol clock rst_n ce we addr addr addr addr
+xcontrol clk rst_n ce we addr addr addr addr
 + din din din din din din din din din din din din din din din din rwl rbl_done
 + addr_q0 addr_q1 addr_q2 addr_q3
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15
@@ -61,7 +58,7 @@ cwire_din_q15 din_q15 0 8f
 .tran 10p 20n
 
 .control
-save v(clk) v(clock) v(wl_en) v(vdd)
+save v(clk) v(xcontrol.clock) v(wl_en) v(vdd)
 run
 meas tran supply find v(vdd) at=0.5n
 let half = supply / 2
@@ -69,7 +66,7 @@ meas tran clock_first when v(clk)=$&half rise=1
 meas tran enable_first when v(wl_en)=$&half rise=1
 meas tran clock_second when v(clk)=$&half rise=2
 meas tran enable_second when v(wl_en)=$&half rise=2
-meas tran buffered_second when v(clock)=$&half rise=2
+meas tran buffered_second when v(xcontrol.clock)=$&half rise=2
 let clock_ns = (enable_first - clock_first) * 1e9
 let second_ns = (enable_second - clock_second) * 1e9
 let insertion_ns = (buffered_second - clock_second) * 1e9
