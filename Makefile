@@ -13,9 +13,9 @@ all: controller stimulus layout
 controller: build/ebers_ctrl.spice
 
 # The routed controller, whose netlist every transistor testbench simulates
-FLOW_SOURCES := rtl/ebers_ctrl.sv $(wildcard flow/*) tools/ctrl_netlist.tcl tools/column_ports.py
+FLOW_SOURCES := rtl/ebers_ctrl.sv $(wildcard flow/*) tools/ctrl_netlist.tcl tools/block_ports.py
 
-build/ebers_ctrl.spice: $(FLOW_SOURCES) build/layout/ebers_column.gds
+build/ebers_ctrl.spice: $(FLOW_SOURCES) build/layout/ebers_column.gds build/layout/ebers_control_driver.gds
 	bash flow/run_flow.sh build build/flow
 	cp build/flow/ebers_ctrl.spice $@
 

@@ -153,3 +153,53 @@ held from time zero to nobody, since a level raises no event. The controller the
 reset in the model's read. Levels are now copied once at time zero. A later review showed that
 the delayed ``rst_n`` put resets meant for mid-access after ``sae`` (M4 in the design review),
 and the delay is now the clock stage less the clock buffer's insertion delay.
+
+Routed controller's clock tree and read energy
+----------------------------------------------
+
+The first flow run with unbuffered ports built a clock tree of a root ``clkbuf_4``, two leaf
+``clkbuf_4`` and a ``bufinv_16`` dummy load, and its hold repair added 35 ``buf_2`` on the data
+and reset inputs. With that netlist and the planned ``dout`` runs the read testbench gave
+7.22 pJ at tt, 1.8 V and 27 C, over the 7 pJ limit. TritonCTS kept two levels in the three
+settings tried (a ``clkbuf_8`` root and buffer list, sink clusters of 40, a ``clkbuf_16`` with
+500 um between buffers). The clock root is now a kit
+``clkbuf_4`` in the RTL, which the flow keeps (``set_dont_touch`` before its buffer removal),
+so the tree built on ``clk`` reaches that one buffer and adds no level, and the dummy load is
+off. A copy of the same read with one supply per block then gave 7.05 pJ (controller 1.20 pJ
+against 1.36 pJ), with 17 hold buffers left on the data inputs, which do not switch in a read.
+
+Decoder slower once drawn
+-------------------------
+
+The decoder's first extracted run gave 1.006 ns from ``wl_en`` to the far wordline at ss against
+0.69 ns for its schematic and a 0.9 ns budget (decoder testbench). Each short net carries about
+1 fF of drawn wire and the 60 to 70 um predecode buses 12 to 14 fF, which the minimum-size
+enable chain and address inverters were never sized for. The address inverters went to
+0.84/1.68 um, the predecode line drivers to 1.26/2.52 um, the last enable stages to 0.84/1.68,
+1.26/2.52 and 3.0/6.0 um, and the enable moved to the row NAND3 input next to the output, since
+it arrives last. After the first resize the complement address bus of word 0 settled after the
+enable, so the old row could pulse. Its 0.42/0.84 um inverter drove the long bus and was
+upsized too. The decoder now gives 0.893 ns at ss, with the address ahead of the enable by
+85 ps (word 0) and 98 ps (word 15) at ss.
+
+Replica line slower once drawn
+------------------------------
+
+The drawn replica gave 0.713 ns from ``rwl`` to ``rbl_done`` at ss against a 0.6 ns row (replica
+testbench). The drawn replica bit line carries 12 to 13 fF and each detector node 1.2 to
+1.4 fF more than the schematic's estimate. Three cells now pull the line instead of two, and
+the detector grew to 0.42/1.26, 0.84/1.68 and 1.68/3.36 um. The replica then gives 0.560 ns at
+ss with the low-voltage stretch at 1.15 to 1.19. The first try at these sizes shorted ``rbl``
+into the detector, because the detector bands sat at a fixed pitch that only fits 0.84 um
+devices. Each band is now placed below the one above it.
+
+Sense enable slower once drawn
+------------------------------
+
+With its 5/10 um driver the drawn control driver took 0.3003 ns from ``rbl_done`` to ``sae`` at ss
+against its 0.3 ns row (control driver testbench on the drawn column periphery). The drawn sense
+amplifiers carry about 2.8 fF of ``sae`` wire each, about 45 fF over the estimate, and the
+generator's 1 um fingers lose drive in the kit's narrow-width bins (0.5 um fingers were 40 to
+90% slower). The driver is now skewed 4/12 um (0.280 ns). The release delay from ``we_en_in`` to
+``pre_n`` took 0.68 ns at ss against a 0.5 ns row that had no budget behind it; the row now holds
+what the design must guarantee, ``we_en`` below 10% of VDD before ``pre_n`` falls through 90%.

@@ -1,7 +1,9 @@
 # Pins of the EBERS controller where the macro joins them
-# Column pitch and port offsets come from the drawn column through the flow script.
+# Column pitch and port offsets come from the drawn column and control driver through the
+# flow script.
 
-foreach name {EBERS_COLUMN_PITCH EBERS_DIN_X EBERS_RST_N_X EBERS_PRE_N_X} {
+foreach name {EBERS_COLUMN_PITCH EBERS_DIN_X EBERS_RST_N_X EBERS_DRIVER_PRE_N_IN_X
+              EBERS_DRIVER_READ_IN_X EBERS_DRIVER_SA_ISO_IN_X EBERS_DRIVER_WE_EN_IN_X} {
     if {![info exists ::env($name)]} {
         error "$name is not set"
     }
@@ -17,16 +19,26 @@ proc pin {name layer x y} {
     place_pin -pin_name $name -layer $layer -location [list $x $y] -pin_size $size -force_to_die_boundary
 }
 
-# Data, straight up to each column's write driver and straight down to the macro's pins
-for {set bit 0} {$bit < 16} {incr bit} {
-    set x [expr {$bit * $pitch + $::env(EBERS_DIN_X)}]
-    pin "din_q\[$bit\]" met2 $x $height
-    pin "din\[$bit\]" met2 $x 0
+# Column controls, straight up into the control driver's inputs
+set controls {}
+foreach {name port} {pre_n PRE_N_IN read_q READ_IN sa_iso SA_ISO_IN we_en WE_EN_IN} {
+    set x $::env(EBERS_DRIVER_${port}_X)
+    pin $name met2 $x $height
+    lappend controls $x
 }
 
-# Column controls, up to the control drivers under the middle columns
-foreach name {pre_n read_q sa_iso we_en} column {6 7 8 9} {
-    pin $name met2 [expr {$column * $pitch + $::env(EBERS_PRE_N_X) - 0.7}] $height
+# Data, up past the control driver to each column's write driver and down to the macro's pins
+# A data pin that would land on a control pin moves two tracks aside, which its join takes as
+# its one L.
+for {set bit 0} {$bit < 16} {incr bit} {
+    set x [expr {$bit * $pitch + $::env(EBERS_DIN_X)}]
+    foreach control $controls {
+        if {abs($x - $control) < 0.6} {
+            set x [expr {$x < $control ? $control - 0.92 : $control + 0.92}]
+        }
+    }
+    pin "din_q\[$bit\]" met2 $x $height
+    pin "din\[$bit\]" met2 [expr {$bit * $pitch + $::env(EBERS_DIN_X)}] 0
 }
 
 # Other inputs from the macro's bottom edge

@@ -19,13 +19,15 @@ run=$(realpath -m "$2")
 results=$run/results/sky130hd/ebers_ctrl/base
 reports=$run/reports/sky130hd/ebers_ctrl/base
 
-# Die and pins from the drawn column
+# Die and pins from the drawn column and control driver
 # Rows are 2.72 um and the core keeps one row and two sites clear of each edge.
 rows=12
 build() {
-    local column=$root/build/layout/ebers_column.gds ports width height
-    [ -f "$column" ] || fail "no column layout $column"
-    ports=$("${PYTHON_EXE:-python3}" "$root/tools/column_ports.py" "$column") || fail "cannot read the column's ports"
+    local column=$root/build/layout/ebers_column.gds driver=$root/build/layout/ebers_control_driver.gds
+    local ports width height
+    [ -f "$column" ] && [ -f "$driver" ] || fail "no column or control driver layout in build/layout"
+    ports=$("${PYTHON_EXE:-python3}" "$root/tools/block_ports.py" "$column" "$driver") \
+        || fail "cannot read the blocks' ports"
     set -a
     eval "$ports"
     set +a
@@ -52,6 +54,14 @@ build() {
         hierarchy -check -top ebers_ctrl; proc; write_json $run/ebers_ctrl_ports.json" \
         > "$run/ports.log" 2>&1 || { cat "$run/ports.log" >&2; fail "yosys cannot read the RTL"; }
     tclsh "$root/tools/ctrl_netlist.tcl" "$run/ebers_ctrl.json" "$run/ebers_ctrl.spice" "$run/ebers_ctrl_ports.json"
+
+    # Every kit cell of the routed netlist must be listed for extraction in the macro's
+    # configuration, or signoff would simulate it from its schematic.
+    local cell
+    for cell in $(awk '/^x/ { print $NF }' "$run/ebers_ctrl.spice" | sort -u); do
+        grep -q "^name = \"$cell\"" "$root/signoff/ebers.toml" \
+            || fail "$cell is in the routed netlist but has no [[cell]] entry in signoff/ebers.toml"
+    done
 }
 
 time_flow() {

@@ -303,22 +303,25 @@ proc draw_foot {} {
     rect nwell [expr {$centre - 0.365 - 0.18}] $well_bottom $width [expr {$y2 + $size(xlv_pass_w) / 2 + 0.5}]
 
     # lv_mode inverter, then the detector
-    set pitch 1.75
+    # Start each band 0.91 um below the diffusion above, the gap a 1.75 um pitch
+    # left under 0.84 um devices, so that wide stages lengthen the foot instead
+    # of overlapping the next band.
+    set gap 0.91
     set top -9.0
     set band [inverter xlv_n $top $size(xlv_n_wn) $size(xlv_n_wp) $x(lv_mode) $x(lv_mode_n)]
     vwire m2 $x(lv_mode_n) [dict get $band mid] $lv_mode_n_top 0.2
 
-    set top [expr {$top - $pitch}]
+    set top [expr {[dict get $band bottom] - $gap}]
     set band [inverter xdetect $top $size(xdetect_wn) $size(xdetect_wp) $x(rbl) $x(chain)]
     set rbl_bottom [dict get $band gate]
     set from [dict get $band mid]
 
-    set top [expr {$top - $pitch}]
+    set top [expr {[dict get $band bottom] - $gap}]
     set band [inverter xdetect_buffer $top $size(xdetect_buffer_wn) $size(xdetect_buffer_wp) $x(chain) $x(chain)]
     vwire m2 $x(chain) $from [dict get $band gate] 0.2
     set from [dict get $band mid]
 
-    set top [expr {$top - $pitch}]
+    set top [expr {[dict get $band bottom] - $gap}]
     set band [inverter xdone $top $size(xdone_wn) $size(xdone_wp) $x(chain) $x(chain)]
     vwire m2 $x(chain) $from [dict get $band gate] 0.2
     set rbl_done_top [dict get $band mid]

@@ -35,8 +35,9 @@ module ebers_ctrl (
   // Clock root
   // One kit clock buffer drives every flop and the clock gate. The flow keeps it and builds
   // no tree behind it, since a tree of two levels costs a read more than it saves in skew
-  // over a block 40 um wide.
-  sky130_fd_sc_hd__clkbuf_4 clock_root (
+  // over a block 40 um wide. At the 8x size the flops see the clock early enough that the
+  // inputs' hold needs one delay buffer instead of 17 at the 4x size.
+  sky130_fd_sc_hd__clkbuf_8 clock_root (
       .A(clk),
       .X(clock)
   );
