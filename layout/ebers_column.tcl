@@ -42,8 +42,8 @@ set size(xlatch_q_wn) 1.26
 set size(xlatch_q_wp) 0.42
 set size(xlatch_qb_wn) 1.26
 set size(xlatch_qb_wp) 0.42
-set size(xdout_wn) 1.0
-set size(xdout_wp) 2.0
+set size(xdout_wn) 0.6
+set size(xdout_wp) 1.2
 
 # Gate length of every ebers_inv, ebers_nand2 and ebers_nand3
 set size(gate_nl) 0.15
@@ -58,7 +58,7 @@ file mkdir $out_dir
 
 source [file join [file dirname [file normalize [info script]]] ebers_draw.tcl]
 
-# Periphery devices
+# Painted strips of the sense amplifier
 # Gates run vertically and a device's width runs up the column, so every block keeps
 # to the cell pitch. A strip is a row of diffusion given by its items, {c X} for a
 # contact column and {g X L} for a gate, at their centres.
@@ -100,6 +100,43 @@ proc poly_pad {x y {direction h}} {
     } else {
         rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
     }
+}
+
+
+# Generated devices
+# The write driver and precharge transistors are kit devices from the generator, with
+# li1 only on their contacts. Gates run vertically and a width runs up the column.
+
+# Gate contact pad centre from the diffusion edge, and the finger pitch of a
+# multi-finger device at l = 0.15 and 0.18
+set pad_gap(n) 0.275
+set pad_gap(p) 0.32
+set finger 0.48
+
+# Contact column offset from the gate of a one-finger device
+proc reach {l} {
+    expr {$l / 2 + 0.145}
+}
+
+# Device placed by the centre of its diffusion. PADS is top, bottom or both; with a
+# contact on one side only, the generator centres the device with that contact.
+proc fet {type name x y w l nf pads} {
+    set parameters [list w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0]
+    set shift [expr {$nf == 1 ? ($type eq "n" ? 0.155 : 0.18) : 0}]
+    switch $pads {
+        top {
+            lappend parameters topc 1 botc 0
+            set y [expr {$y + $shift}]
+        }
+        bottom {
+            lappend parameters topc 0 botc 1
+            set y [expr {$y - $shift}]
+        }
+        default {
+            lappend parameters topc 1 botc 1
+        }
+    }
+    device ${type}fet_01v8 $name $x $y {*}$parameters
 }
 
 # Bit cell
@@ -318,190 +355,168 @@ proc draw_array {} {
     set cell(array,top) $top
 }
 
-# Precharge and equalize, in the n-well under the array's bottom vss rail.
-# Both precharge devices share one strip, whose vdd side keeps clear of the
-# li1 that brings vss down to the write driver at the centre.
-proc draw_precharge {} {
-    global size cell
-    set width $cell(bitcell,width)
-    set bl $cell(bitcell,bit_l)
-    set blb $cell(bitcell,bit_r)
-    set pre_l $size(xpre_l)
-    set eq_l $size(xeq_l)
-    set gate_l [expr {max($pre_l, $eq_l)}]
 
-    set well_top -0.315
-    set rail_y -0.66
-    set pre_top -1.095
-    set pre_bottom [expr {$pre_top - $size(xpre_w)}]
-    set eq_top [expr {$pre_bottom - 0.27}]
-    set eq_bottom [expr {$eq_top - $size(xeq_w)}]
-    set pad_y [expr {$eq_bottom - 0.325}]
-    set well_bottom [expr {$eq_bottom - 0.18}]
-
-    rect nwell -0.05 $well_bottom [expr {$width + 0.05}] $well_top
-    hwire m1 $rail_y 0 $width
-    tap n 2.0 $rail_y
-
-    # Precharge strip: bl | pre | vdd | pre | blb
-    set gate_left [expr {$bl + 0.145 + $gate_l / 2}]
-    set gate_right [expr {$blb - 0.145 - $gate_l / 2}]
-    set vdd_x 0.9
-    strip p $pre_bottom $size(xpre_w) [list [list c $bl] [list g $gate_left $pre_l] \
-        [list c $vdd_x] [list g $gate_right $pre_l] [list c $blb]]
-    set pre_mid [expr {($pre_top + $pre_bottom) / 2}]
-    vwire li $vdd_x $pre_mid $rail_y
-    li_m1 $vdd_x $rail_y
-
-    # Equalize strip under it, on the left gate: bl | eq | to blb
-    set eq_node [expr {$gate_left + 0.145 + $gate_l / 2}]
-    strip p $eq_bottom $size(xeq_w) [list [list c $bl] [list g $gate_left $eq_l] [list c $eq_node]]
-    vwire poly $gate_left $pre_bottom $eq_top $gate_l
-    set link_y [expr {($eq_top + $eq_bottom) / 2}]
-    vwire li $bl $pre_mid $link_y
-    vwire li $blb $pre_mid [expr {$link_y - 0.085}]
-    li_m1 $eq_node $link_y
-    li_m1 $blb $link_y
-    hwire m1 $link_y $eq_node $blb
-
-    # pre_n on both gates
-    vwire poly $gate_left $eq_bottom $pad_y $gate_l
-    vwire poly $gate_right $pre_bottom $pad_y $gate_l
-    foreach x [list $gate_left $gate_right] {
-        poly_pad $x $pad_y
-        li_m1 $x $pad_y
-    }
-    hwire m1 $pad_y $gate_left $gate_right 0.14
-
-    # Bit lines down from the array
-    set mid [expr {($pre_top + $pre_bottom) / 2}]
-    foreach x [list $bl $blb] {
-        li_m2 $x $mid
-        vwire m2 $x 0 $pad_y 0.26
-    }
-
-    port_label bl m2 [expr {$bl - 0.13}] $pad_y [expr {$bl + 0.13}] 0 1
-    port_label blb m2 [expr {$blb - 0.13}] $pad_y [expr {$blb + 0.13}] 0 2
-    port_label pre_n m1 $gate_left [expr {$pad_y - 0.13}] $gate_right [expr {$pad_y + 0.13}] 3
-    port_label vdd m1 0 [expr {$rail_y - 0.13}] $width [expr {$rail_y + 0.13}] 4
-
-    set cell(precharge,rail_y) $rail_y
-    set cell(precharge,pad_y) $pad_y
-}
-
-# Write driver, its strip bl | en | dat | vss | dat | en | blb under the precharge,
-# then the din inverter with its NMOS above a vss rail and its PMOS in the next well.
-# The vss contact of the strip reaches the array's bottom tap in li1 up the centre.
+# Write driver under the array's bottom vss rail. Each bit line has one two-finger
+# device, the enable finger at the bit line and the data finger at vss, and the enable
+# gates of the two meet on one line between them. The din inverter sits below in the
+# n-well that the precharge continues.
 proc draw_write_driver {} {
-    global size cell
+    global size cell pad_gap finger
     set width $cell(bitcell,width)
     set bl $cell(bitcell,bit_l)
     set blb $cell(bitcell,bit_r)
     set xc [expr {$width / 2}]
-    set en_l $size(xen_l)
-    set dat_l $size(xdat_l)
-    set drive_w [expr {max($size(xen_w), $size(xdat_w))}]
+    if {$size(xen_w) != $size(xdat_w) || $size(xen_l) != $size(xdat_l)} {
+        error "the write driver needs xen and xdat of one size"
+    }
+    set w $size(xen_w)
+    set l $size(xen_l)
 
-    set top [expr {$cell(precharge,pad_y) - 0.55}]
-    set bottom [expr {$top - $drive_w}]
-
-    # Array tap and rail, repeated so the block stands alone
     hwire m1 0 0 $width
     tap p $xc 0
 
-    set en_left [expr {$bl + 0.145 + $en_l / 2}]
-    set en_right [expr {$blb - 0.145 - $en_l / 2}]
-    set dat_left [expr {$xc - 0.145 - $dat_l / 2}]
-    set dat_right [expr {$xc + 0.145 + $dat_l / 2}]
-    if {$size(xen_w) == $size(xdat_w)} {
-        strip n $bottom $drive_w [list [list c $bl] [list g $en_left $en_l] [list g $dat_left $dat_l] \
-            [list c $xc] [list g $dat_right $dat_l] [list g $en_right $en_l] [list c $blb]]
-    } else {
-        error "the write driver strip needs xen and xdat of one width"
-    }
-    vwire li $xc $bottom 0
+    # bl stack bl | we_en | mid | din_n | vss over the blb stack vss | din | mid | we_en | blb
+    set din_n_y -0.55
+    set top_bl [expr {$din_n_y - $pad_gap(n)}]
+    set mid_bl [expr {$top_bl - $w / 2}]
+    set we_y [expr {$top_bl - $w - $pad_gap(n)}]
+    set top_blb [expr {$we_y - $pad_gap(n)}]
+    set mid_blb [expr {$top_blb - $w / 2}]
+    set din_y [expr {$top_blb - $w - $pad_gap(n)}]
+    set x_bl [expr {$bl + $finger}]
+    set x_blb [expr {$blb - $finger}]
+    fet n xdrive_bl $x_bl $mid_bl $w $l 2 both
+    fet n xdrive_blb $x_blb $mid_blb $w $l 2 both
+    hwire li $we_y [expr {$x_bl - $finger / 2 - 0.165}] [expr {$x_blb + $finger / 2 + 0.165}] 0.17
 
-    foreach x [list $bl $blb] {
-        li_m2 $x [expr {($top + $bottom) / 2}]
-        vwire m2 $x 0 $bottom 0.26
-    }
+    li_m2 $bl $mid_bl
+    vwire m2 $bl 0 $mid_bl 0.26
+    li_m2 $blb $mid_blb
+    vwire m2 $blb 0 $mid_blb 0.26
 
-    # Gate pads: enable and dat on one row, the right dat gate a row lower
-    set pad_y [expr {$bottom - 0.275}]
-    set low_y [expr {$pad_y - 0.54}]
-    foreach x [list $en_left $dat_left $en_right] {
-        vwire poly $x $bottom $pad_y [expr {$x == $dat_left ? $dat_l : $en_l}]
-        poly_pad $x $pad_y
-    }
-    vwire poly $dat_right $bottom $low_y $dat_l
-    poly_pad $dat_right $low_y
-    li_m1 $en_left $pad_y
-    li_m1 $en_right $pad_y
-    hwire m1 $pad_y $en_left $en_right
+    # din inverter, NMOS over PMOS with their gate contacts joined between them
+    set inv_x 0.90
+    set n_l $size(gate_nl)
+    set p_l $size(gate_pl)
+    set n_top [expr {$top_blb - $w - 0.27}]
+    set n_mid [expr {$n_top - $size(xdin_n_wn) / 2}]
+    set n_pad [expr {$n_top - $size(xdin_n_wn) - $pad_gap(n)}]
+    set p_top [expr {$n_top - $size(xdin_n_wn) - 1.135}]
+    set p_mid [expr {$p_top - $size(xdin_n_wp) / 2}]
+    set p_pad [expr {$p_top + $pad_gap(p)}]
+    fet n xdin_n_n $inv_x $n_mid $size(xdin_n_wn) $n_l 1 bottom
+    fet p xdin_n_p $inv_x $p_mid $size(xdin_n_wp) $p_l 1 top
+    vwire li $inv_x $p_pad $n_pad
 
-    # din inverter, its gate the right dat gate carried on down
-    set inv_x [expr {$dat_right + 0.21}]
-    set inv_l [expr {max($size(gate_nl), $size(gate_pl))}]
-    set inv_vss [expr {$inv_x - 0.145 - $inv_l / 2}]
-    set inv_out [expr {$inv_x + 0.145 + $inv_l / 2}]
-    set n_top [expr {$low_y - 0.635}]
-    set n_bottom [expr {$n_top - $size(xdin_n_wn)}]
-    set vss_y [expr {$n_bottom - 0.45}]
-    set well_top [expr {$vss_y - 0.3}]
-    set p_top [expr {$well_top - 0.18}]
-    set p_bottom [expr {$p_top - $size(xdin_n_wp)}]
-    set vdd_y [expr {$p_bottom - 0.45}]
+    # din from the blb stack's data gate down to the inverter
+    set din_x [expr {$x_blb - $finger / 2}]
+    vwire li $din_x $din_y [expr {$p_pad - 0.085}]
+    hwire li $p_pad $inv_x [expr {$din_x + 0.085}] 0.17
+    set din_port [expr {$p_pad + 0.1}]
+    li_m1 $din_x $din_port
 
-    rect poly [expr {$dat_right - $dat_l / 2}] [expr {$low_y - 0.165}] \
-        [expr {$inv_x + $size(gate_nl) / 2}] [expr {$low_y - 0.015}]
-    strip n $n_bottom $size(xdin_n_wn) [list [list c $inv_vss] [list g $inv_x $size(gate_nl)] [list c $inv_out]]
-    strip p $p_bottom $size(xdin_n_wp) [list [list c $inv_vss] [list g $inv_x $size(gate_pl)] [list c $inv_out]]
-    vwire poly $inv_x [expr {$low_y - 0.165}] $p_bottom $size(gate_nl)
-    vwire poly $inv_x $vss_y $p_bottom $size(gate_pl)
+    # din_n in met2 from the inverter up to the bl stack's data gate
+    set out_n [expr {$inv_x - [reach $n_l]}]
+    set out_p [expr {$inv_x - [reach $p_l]}]
+    rect li [expr {$out_n - 0.085}] [expr {$din_n_y - 0.085}] [expr {$x_bl + $finger / 2 + 0.165}] [expr {$din_n_y + 0.085}]
+    li_m2 $out_n $din_n_y
+    li_m2 $out_n $n_mid
+    square mcon $out_p $p_mid 0.17
+    m1_m2 $out_n $p_mid
+    vwire m2 $out_n $din_n_y $p_mid 0.14
 
-    # din_n back up to the left dat gate
-    set link_y [expr {$low_y - 0.435}]
-    vwire li $dat_left $pad_y $link_y
-    li_m1 $dat_left $link_y
-    set n_mid [expr {($n_top + $n_bottom) / 2}]
-    set p_mid [expr {($p_top + $p_bottom) / 2}]
-    vwire li $inv_out $n_mid $link_y
-    li_m1 $inv_out $link_y
-    hwire m1 $link_y $dat_left $inv_out
-    vwire li $inv_out $n_mid $p_mid
+    # vss down the centre in met1 to both stacks and the inverter
+    set vss_n [expr {$inv_x + [reach $n_l]}]
+    rect m1 1.0 0 1.45 [expr {$n_mid - 0.15}]
+    square mcon [expr {$x_bl + $finger}] $mid_bl 0.17
+    square mcon [expr {$x_blb - $finger}] $mid_blb 0.17
+    square mcon $vss_n $n_mid 0.17
 
-    # din on the right dat pad
-    li_m1 $dat_right $low_y
-
-    # Rails
-    hwire m1 $vss_y 0 $width
-    tap p 0.6 $vss_y
-    vwire li $inv_vss $n_mid $vss_y
-    li_m1 $inv_vss $vss_y
-    rect nwell -0.05 [expr {$vdd_y - 0.345}] [expr {$width + 0.05}] $well_top
+    # vdd rail and the n-well, which the precharge continues
+    set vdd_x [expr {$inv_x + [reach $p_l]}]
+    set vdd_y [expr {$p_top - $size(xdin_n_wp) - 0.45}]
     hwire m1 $vdd_y 0 $width
-    tap n 0.6 $vdd_y
-    vwire li $inv_vss $p_mid $vdd_y
-    li_m1 $inv_vss $vdd_y
+    tap n $vdd_x $vdd_y
+    vwire li $vdd_x $p_mid [expr {$vdd_y - 0.085}]
+    rect nwell -0.05 [expr {$vdd_y - 0.4}] [expr {$width + 0.05}] [expr {$p_pad + 0.18}]
 
-    # vss strap from the array's rail to this block's own
-    set vss_strap $cell(array,vss_x)
-    vwire m2 $vss_strap 0.2 [expr {$vss_y - 0.2}] 0.26
-    square via1 $vss_strap $vss_y 0.26
-    square via1 $vss_strap 0 0.26
-
-    port_label bl m2 [expr {$bl - 0.13}] $bottom [expr {$bl + 0.13}] 0 1
-    port_label blb m2 [expr {$blb - 0.13}] $bottom [expr {$blb + 0.13}] 0 2
-    port_label din m1 [expr {$dat_right - 0.17}] [expr {$low_y - 0.13}] [expr {$dat_right + 0.17}] [expr {$low_y + 0.13}] 3
-    port_label we_en m1 $en_left [expr {$pad_y - 0.13}] $en_right [expr {$pad_y + 0.13}] 4
+    set we_x [expr {$x_bl - $finger / 2}]
+    li_m1 $we_x $we_y
+    port_label bl m2 [expr {$bl - 0.13}] $mid_bl [expr {$bl + 0.13}] 0 1
+    port_label blb m2 [expr {$blb - 0.13}] $mid_blb [expr {$blb + 0.13}] 0 2
+    port_label din m1 [expr {$din_x - 0.17}] [expr {$din_port - 0.13}] [expr {$din_x + 0.17}] [expr {$din_port + 0.13}] 3
+    port_label we_en m1 [expr {$we_x - 0.17}] [expr {$we_y - 0.13}] [expr {$we_x + 0.17}] [expr {$we_y + 0.13}] 4
     port_label vdd m1 0 [expr {$vdd_y - 0.13}] $width [expr {$vdd_y + 0.13}] 5
-    port_label vss m1 0 [expr {$vss_y - 0.13}] $width [expr {$vss_y + 0.13}] 6
+    port_label vss m1 0 -0.13 $width 0.13 6
 
     set cell(write,vdd_y) $vdd_y
-    set cell(write,pad_y) $pad_y
-    set cell(write,din_x) $dat_right
-    set cell(write,din_y) $low_y
-    set cell(write,vss_y) $vss_y
+    set cell(write,bottom) [expr {$vdd_y - 0.4}]
+    set cell(write,din) [list $din_x $din_port]
+    set cell(write,we_en) [list $we_x $we_y]
+    set cell(write,vss_via) [list 1.225 $mid_bl]
+}
+
+# Precharge and equalize under the write driver, in its n-well. The precharge pair
+# hangs from the vdd rail with its gate contacts below, and the equalize device below
+# them takes its gate contact from the same pre_n line.
+proc draw_precharge {} {
+    global size cell pad_gap
+    set width $cell(bitcell,width)
+    set bl $cell(bitcell,bit_l)
+    set blb $cell(bitcell,bit_r)
+    set xc [expr {$width / 2}]
+    set rail_y $cell(write,vdd_y)
+    set pre_l $size(xpre_l)
+    set pre_w $size(xpre_w)
+    set eq_l $size(xeq_l)
+    set eq_w $size(xeq_w)
+
+    hwire m1 $rail_y 0 $width
+    tap n 2.0 $rail_y
+
+    # Precharge pair bl | pre_n | vdd and vdd | pre_n | blb
+    set pre_top [expr {$rail_y - 0.45}]
+    set pre_mid [expr {$pre_top - $pre_w / 2}]
+    set pre_y [expr {$pre_top - $pre_w - $pad_gap(p)}]
+    set x_bl [expr {$bl + [reach $pre_l]}]
+    set x_blb [expr {$blb - [reach $pre_l]}]
+    fet p xpre_bl $x_bl $pre_mid $pre_w $pre_l 1 bottom
+    fet p xpre_blb $x_blb $pre_mid $pre_w $pre_l 1 bottom
+    set vdd_l [expr {$x_bl + [reach $pre_l]}]
+    set vdd_r [expr {$x_blb - [reach $pre_l]}]
+    vwire li $vdd_l $pre_mid [expr {$rail_y + 0.085}]
+    hwire li $rail_y $vdd_l $vdd_r 0.17
+    vwire li $vdd_r $pre_mid [expr {$rail_y + 0.085}]
+
+    # Equalize bl | pre_n | blb
+    set eq_top [expr {$pre_y - $pad_gap(p)}]
+    set eq_mid [expr {$eq_top - $eq_w / 2}]
+    fet p xeq $xc $eq_mid $eq_w $eq_l 1 top
+    set eq_bl [expr {$xc - [reach $eq_l]}]
+    set eq_blb [expr {$xc + [reach $eq_l]}]
+    hwire li $pre_y [expr {$x_bl - 0.165}] [expr {$x_blb + 0.165}] 0.17
+
+    # Bit lines down from the write driver
+    foreach x [list $bl $blb] eq_x [list $eq_bl $eq_blb] {
+        li_m2 $x $pre_mid
+        square mcon $eq_x $eq_mid 0.17
+        hwire m1 $eq_mid $x [expr {$eq_x + ($eq_x < $xc ? 0.145 : -0.145)}]
+        m1_m2 $x $eq_mid
+        vwire m2 $x $rail_y $eq_mid 0.26
+    }
+
+    set bottom [expr {$eq_top - $eq_w - 0.2}]
+    rect nwell -0.05 $bottom [expr {$width + 0.05}] [expr {$rail_y + 0.4}]
+
+    li_m1 $xc $pre_y
+    port_label bl m2 [expr {$bl - 0.13}] $eq_mid [expr {$bl + 0.13}] $rail_y 1
+    port_label blb m2 [expr {$blb - 0.13}] $eq_mid [expr {$blb + 0.13}] $rail_y 2
+    port_label pre_n m1 [expr {$xc - 0.17}] [expr {$pre_y - 0.13}] [expr {$xc + 0.17}] [expr {$pre_y + 0.13}] 3
+    port_label vdd m1 0 [expr {$rail_y - 0.13}] $width [expr {$rail_y + 0.13}] 4
+
+    set cell(precharge,pad_y) $pre_y
+    set cell(precharge,bottom) $bottom
+    set cell(precharge,eq_mid) $eq_mid
 }
 
 # Via stack from a met1 rail up to a met3 strap
@@ -522,7 +537,7 @@ proc li_detour {x y1 y2 side_x jog1 jog2} {
     vwire li $x [expr {$jog2 + 0.17}] $y2
 }
 
-# Sense amplifier core, in the n-well under the write driver's vdd rail: the two
+# Sense amplifier core, in the n-well under its own vdd rail below the precharge: the two
 # isolation pairs, the restore devices, the latch PMOS over the latch NMOS with
 # their gates shared and cross-coupled in li1 between them, and the tail. sn and
 # snb run down the column in li1 at the left and right, sae in met2 at the left.
@@ -537,7 +552,10 @@ proc draw_sense_core {} {
     set sae_x 0.2
     set pre_x $xc
 
-    set y0 $cell(write,vdd_y)
+    # vdd rail and well tap under the precharge
+    set y0 [expr {$cell(precharge,bottom) - 0.25}]
+    hwire m1 $y0 0 $width
+    tap n 0.6 $y0
 
     # Isolation pairs, sn | sa_iso | sae | bl and blb | sae | sa_iso | snb
     set iso_l $size(xiso_l)
@@ -676,7 +694,7 @@ proc draw_sense_core {} {
         rect li [expr {$width - $x - 0.085}] [expr {$mid - $reach}] [expr {$snb + 0.085}] [expr {$mid + $reach}]
     }
     vwire li $xc [expr {($s6_top + $s6_bottom) / 2}] $rail_d
-    rect nwell -0.05 [expr {$s6_bottom - 0.2}] [expr {$width + 0.05}] [expr {$y0 + 0.2}]
+    rect nwell -0.05 [expr {$s6_bottom - 0.2}] [expr {$width + 0.05}] [expr {$y0 + 0.4}]
 
     # Cross-coupling: the sn bar to the right gate low, the snb bar to the left gate high
     vwire poly $gate_l $s6_bottom $bar_up $lp_l
@@ -724,12 +742,14 @@ proc draw_sense_core {} {
     # sae down the left in met2, ending at the tail
     vwire m2 $sae_x $lane_b $lane_e 0.14
 
-    # Supplies in met3 from the write driver's rails
+    # Supplies in met3, vss from the write driver's centre strap
     set vss_x $cell(array,vss_x)
     set vdd_x $cell(array,vdd_x)
-    m1_m3 $vss_x $cell(write,vss_y)
+    lassign $cell(write,vss_via) via_x via_y
+    m1_m3 $via_x $via_y
+    hwire m3 $via_y $vss_x $via_x 0.34
     m1_m3 $vdd_x $y0
-    vwire m3 $vss_x $cell(write,vss_y) $rail_c 0.34
+    vwire m3 $vss_x [expr {$via_y + 0.17}] $rail_c 0.34
     vwire m3 $vdd_x $y0 $rail_d 0.34
 
     # sn and snb down the column, stepping out round the pre_n pads
@@ -738,6 +758,7 @@ proc draw_sense_core {} {
     li_detour $sn $s1_mid $rail_c 0.28 $jog_top $jog_bottom
     li_detour $snb $s2_mid $rail_c [expr {$width - 0.28}] $jog_top $jog_bottom
 
+    set cell(sense,top) $y0
     foreach name {lane_a lane_b lane_c lane_d lane_e rail_c rail_d s1_mid} {
         set cell(sense,$name) [set $name]
     }
@@ -999,13 +1020,13 @@ proc build {} {
     set cell(array,vdd_x) [expr {$cell(bitcell,width) / 2 + 0.4}]
 
     # The periphery blocks share the column's origin.
-    new_cell ebers_precharge
-    draw_precharge
-    finish_block ebers_precharge -3.2
-
     new_cell ebers_write_driver
     draw_write_driver
-    finish_block ebers_write_driver [expr {$cell(write,vdd_y) - 0.4}]
+    finish_block ebers_write_driver $cell(write,bottom)
+
+    new_cell ebers_precharge
+    draw_precharge
+    finish_block ebers_precharge $cell(precharge,bottom)
 
     new_cell ebers_sense_amp
     draw_sense_core
@@ -1015,30 +1036,33 @@ proc build {} {
 
     new_cell ebers_column
     draw_array
-    place ebers_precharge
     place ebers_write_driver
+    place ebers_precharge
     place ebers_sense_amp
 
-    # vdd strap on down to the precharge and write driver rails
+    # vdd strap on down to the precharge and sense amplifier rails
     set vdd_x $cell(array,vdd_x)
-    vwire m2 $vdd_x -0.2 [expr {$cell(write,vdd_y) - 0.2}] 0.26
-    square via1 $vdd_x $cell(precharge,rail_y) 0.26
+    vwire m2 $vdd_x -0.2 [expr {$cell(sense,top) - 0.2}] 0.26
     square via1 $vdd_x $cell(write,vdd_y) 0.26
+    square via1 $vdd_x $cell(sense,top) 0.26
 
     # Ports, each on a met1 patch over its block's own wire
-    foreach {name x y} [list pre_n $cell(bitcell,width)/2 $cell(precharge,pad_y) \
-                            din $cell(write,din_x) $cell(write,din_y) \
-                            we_en $cell(bitcell,width)/2 $cell(write,pad_y) \
+    set xc [expr {$cell(bitcell,width) / 2}]
+    foreach {name x y} [list pre_n $xc $cell(precharge,pad_y) \
+                            din {*}$cell(write,din) \
+                            we_en {*}$cell(write,we_en) \
                             sae 1.27 $cell(sense,lane_b) sa_iso 1.27 $cell(sense,lane_a) \
                             rst_n {*}$cell(sense,rst_n) dout {*}$cell(sense,dout)] {
-        set x [expr $x]
         rect m1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}]
         port_label $name m1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}] \
             [expr {17 + [lsearch {pre_n din we_en sae sa_iso rst_n dout} $name]}]
+        puts [format "port %s m1 at (%.3f, %.3f)" $name $x $y]
     }
     port_label vdd m2 [expr {$vdd_x - 0.15}] 0 [expr {$vdd_x + 0.15}] $cell(array,top) 24
     port_label vss m2 [expr {$cell(array,vss_x) - 0.15}] 0 [expr {$cell(array,vss_x) + 0.15}] $cell(array,top) 25
     gds write [file join $out_dir ebers_column.gds]
+    puts [format "ebers_column: %.3f x %.3f um, periphery from 0 to %.3f um" $cell(bitcell,width) \
+        [expr {$cell(array,top) - $cell(ebers_sense_amp,bottom)}] $cell(ebers_sense_amp,bottom)]
 }
 
 if {[catch build message]} {

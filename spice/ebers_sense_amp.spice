@@ -39,7 +39,7 @@ xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.3 as=0.44 pd=2.
 xlatch_q  qb snb q          vdd vss ebers_nand2 wn=1.26 wp=0.42
 xlatch_qb q rst_n sn qb     vdd vss ebers_nand3 wn=1.26 wp=0.42
 
-* output buffer, drives a flop input and 10 fF of wire
-xdout qb dout vdd vss ebers_inv wn=1.0 wp=2.0
+* output buffer, drives a flop input, 10 fF of wire and about 5 fF of run to the pin
+xdout qb dout vdd vss ebers_inv wn=0.6 wp=1.2
 
 .ends ebers_sense_amp

@@ -13,8 +13,10 @@ together instead of turning into a systematic left-right threshold offset (Mann 
 gives capacitance only, so this property is held by the drawn layout and not by simulation.
 
 Every analog block is hand-written SPICE on `nfet_01v8` and `pfet_01v8`. The controller is
-SystemVerilog, synthesised onto `sky130_fd_sc_hd` cells, and the testbenches simulate those cells
-with their extracted layout.
+SystemVerilog, placed and routed by the kit's OpenROAD flow, and every transistor testbench
+simulates the flow's routed netlist with the kit cells' extracted layout. The column, decoder,
+replica and control drivers are drawn in Magic, and the macro testbenches simulate their extracted
+netlists.
 
 ```
  clk rst_n ce we addr[3:0] din[15:0]                                lv_mode
@@ -72,10 +74,31 @@ corner and temperature.
 
 The column is drawn by `layout/ebers_column.tcl` in Magic at the cell's 2.54 um pitch: 16 cells,
 mirrored in pairs about their supply rails, then precharge and equalize, write driver and sense
-amplifier, whose latch pair sits side by side in one orientation. `make layout` writes the GDS into
-`build/`, and every macro testbench simulates the column's extracted netlist. `make strip-check`
-reads the drawn cell and fails unless both pull-downs and both pass gates lie on one active shape
-outside the n-well with no contact joining poly to diffusion.
+amplifier, whose latch pair sits side by side in one orientation. `make strip-check` reads the
+drawn cell and fails unless both pull-downs and both pass gates lie on one active shape outside
+the n-well with no contact joining poly to diffusion.
+
+Every transistor outside the bit cell is placed with the kit's device generator
+(`magic::gencell`, through `device` in `layout/ebers_draw.tcl`). The bit cell alone is painted:
+its strip holds pull-downs of 0.84 um and pass gates of 0.46 um on one active shape, and the
+generator draws each device on a diffusion of its own width, so no generated device can share
+that strip with a device of another width.
+
+The other drawn blocks keep to the array's two pitches, 2.54 um along the wordline and 3.42 um
+along the bit line with rows mirrored in pairs, and their scripts read both, with the wordline
+heights, from the drawn column.
+
+| Block | Script | Drawn |
+|---|---|---|
+| Row decoder | `layout/ebers_decoder.tcl` | row slices on the 6.84 um period of a row pair, abutting the array on its left; predecode and enable chain below them; dummy row of pass-gate pairs over the top of the array, `rwl` at its far end |
+| Replica | `layout/ebers_replica.tcl` | one replica cell a row beside column 15, so the replica line is as long as a bit line; the low-voltage load line beside it; precharge and detector at its foot |
+| Control drivers | `layout/ebers_control_driver.tcl` | a strip under the 16 columns, inputs on its bottom edge, outputs on its top edge |
+
+`make layout` writes every GDS into `build/`. Each drawn block has its own configuration in
+`signoff/` (DRC, LVS, extraction and one short row on the block alone), and `signoff/ebers.toml`
+gives each its layout, so every macro testbench simulates them extracted. Only the joins between
+blocks keep estimated wire loads (`cwire_*` in `spice/ebers_macro.spice`), at the kit's
+first-metal figure, until the macro itself is drawn.
 
 ![Column layout](doc/plots/column.png)
 
@@ -102,9 +125,9 @@ outside the n-well with no contact joining poly to diffusion.
 | Hold of ce, we, addr, din after the rising edge | 1 ns | 1.5 ns |
 
 `rst_n` is released within the same window as the other inputs. Inputs need hold time because
-the controller's flops see the clock through the macro's own clock buffer, and the data flops
-through a clock gate as well. At ss and -40 C the data flops' clock
-arrives 0.54 ns after the clock pin at 1.62 V and 0.80 ns after it at 1.45 V. The march and address testbenches drive each input to its value only from the setup time
+the controller's flops see the clock through its clock root, and the data flops through a clock
+gate as well. In the flow's hold check at `ss_n40C_1v44` the data flops' clock arrives
+1.16 ns after the clock pin (`build/flow/timing_lv.rpt`). The march and address testbenches drive each input to its value only from the setup time
 before its edge to the hold time after it, and to the inverse level outside that window, so a
 sample taken early or late reads wrong data.
 
@@ -142,11 +165,21 @@ of precharge, isolation and write enable. `logic/ebers_ctrl_reset.sv` drives eve
 controller unknown, low and high, with the clock running and held, and counts outputs that are
 unknown or off their reset level after reset.
 
-`flow/run_flow.sh` (bench `flow`, `make flow`) takes the controller through OpenROAD-flow-scripts
-on sky130hd at the slow (`ss_n40C_1v44`, low-voltage clock) and fast (`ff_n40C_1v95`, run-mode
-clock) corners, then times the routed design with its parasitics at each corner alone, with a 5%
-derate. The input delays are the pin setup and hold above. Every output must settle within the
-clock stage that the access budget leaves it (1.15 ns in run mode, 4.95 ns in low-voltage mode).
+The controller is placed and routed by OpenROAD-flow-scripts on sky130hd (`make controller`,
+which runs `flow/run_flow.sh build build/flow`), at the slow (`ss_n40C_1v44`, low-voltage clock)
+and fast (`ff_n40C_1v95`, run-mode clock) corners. The block is as wide as the 16 columns, routes
+on met1 to met3 only and has met1 rails with no grid above them, so the macro's met4 straps and
+`dout` runs can cross it. Its ports are not buffered. Its pins sit where the macro joins them
+(`flow/pins.tcl`): `din_q[i]` under column i, the column controls under the control driver's
+inputs, the decoder's inputs on the left edge and `rwl` and `rbl_done` on the right, with the
+column pitch and port positions read from the drawn blocks (`tools/block_ports.py`). One kit
+`clkbuf_8` in the RTL is the clock root. The flow keeps it (`flow/keep_clock.tcl`) and builds no
+tree behind it. The routed netlist (`6_final.v`) is written out as SPICE by
+`tools/ctrl_netlist.tcl` in the RTL's port order, and that netlist is the controller of every
+transistor testbench. The bench `flow` then times the routed design with its parasitics at each
+corner alone, with a 5% derate. The input delays are the pin setup and hold above. Every output
+must settle within the clock stage that the access budget leaves it (1.15 ns in run mode,
+4.95 ns in low-voltage mode).
 
 ## Results
 
@@ -287,18 +320,20 @@ The butterfly above is the butterfly testbench at tt, 1.45 V and -40 C without m
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Yosys,
-Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, and the
-SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, a Python
+with the `klayout` module in `$PYTHON_EXE`, and the SKY130 PDK under `$PDK_ROOT`. The plot
+targets also need gnuplot (`apt-get install gnuplot-nox`), and stop with that message where it is
+missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 ```
-make test     # build, tool tests, strip check, then both sign-off configurations
+make test     # build, tool tests, strip check, then every sign-off configuration
 make sim      # the march at tt in run mode, with its figures
 ```
 
-`make` synthesises the controller and writes its SPICE netlist, draws the column and writes the
-testbench stimulus, all into `build/`. The sweeps are not part of `make test`, and their results
-are committed with the tools that wrote them.
+`make` draws the column and the other blocks, routes the controller and writes its SPICE
+netlist, and writes the testbench stimulus, all into `build/`. The sweeps are not part of
+`make test`, and their results are committed with the tools that wrote them.
 
 | Target | Writes |
 |---|---|
@@ -308,21 +343,21 @@ are committed with the tools that wrote them.
 | `make plot-column` | `doc/plots/column.png` |
 | `make model-supply`, `make plot-access` | `doc/sweeps/model_supply.csv`, `doc/plots/access_supply.png` |
 | `make model-corners` | `doc/sweeps/model_corners.csv` |
-| `make flow` | the controller's layout and timing in `build/flow/` |
+| `make controller`, `make flow` | the routed controller in `build/flow/`, its netlist `build/ebers_ctrl.spice`, and its timing |
 
 | Path | Contents |
 |---|---|
 | `spice/` | Hand-written subcircuits, one block a file |
-| `layout/ebers_column.tcl` | Column layout, Magic |
+| `layout/` | Layout scripts, Magic: column, decoder, replica, control drivers, shared drawing helpers |
 | `rtl/ebers_ctrl.sv` | Controller |
 | `model/ebers_model.sv`, `model/blocks/` | Real-number model of the macro, its read testbench and block decks |
 | `logic/` | Controller bench and reset test, Icarus |
-| `flow/` | Controller's OpenROAD flow, constraints and timing |
+| `flow/` | Controller's OpenROAD flow, constraints, pins, power and timing |
 | `benches/` | ngspice testbenches |
 | `tools/snm.tcl` | Read noise margin from butterfly curves |
 | `tools/strip_check.tcl` | One-strip check of the drawn cell |
 | `tools/stimulus.tcl` | Pin stimulus and expected reads of the macro testbenches |
-| `tools/synth_ctrl.tcl`, `tools/ctrl_netlist.tcl` | Controller synthesis and its SPICE netlist |
+| `tools/ctrl_netlist.tcl`, `tools/block_ports.py` | Controller's SPICE netlist from the routed netlist, drawn blocks' port positions for its pins |
 | `tools/model_bench.tcl`, `tools/model_blocks.tcl`, `tools/logic_bench.tcl` | Model and controller benches |
 | `tools/*_sweep.tcl`, `tools/crossings.tcl` | Sweeps and crossings runs |
 | `tests/` | Tests of the margin tool and the strip check; inputs in `tests/cases/`, planted faults in `tests/faults/` |
