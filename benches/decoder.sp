@@ -12,6 +12,7 @@ EBERS row decoder, drawn and extracted: wl_en to the far end of the selected wor
 * met1 at 0.125 ohm/sq, 0.26 um wide, one column
 .param wire_r = {0.125 * 2.54 / 0.26}
 .csparam change_0 = {change_0}
+.csparam change_15 = {change_15}
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -171,7 +172,8 @@ xpg0_16_right 0 wl0_16 0 0 sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.133 as=0.0
 .tran 5p {finish}
 
 .control
-save v(vdd) v(wl_en) v(wl15_16) v(wl0_16) v(rwl)
+save v(vdd) v(wl_en) v(wl15_16) v(wl0_16) v(rwl) i(vdd)
+save v(xdecoder.enable) v(xdecoder.low0) v(xdecoder.low3) v(xdecoder.high0) v(xdecoder.high3)
 run
 let half = v(vdd)[0] / 2
 meas tran enable_15 when v(wl_en)=$&half rise=1
@@ -187,6 +189,26 @@ let replica_lag_ns = min(rwl_15 - far_15, rwl_0 - far_0) * 1e9
 print delay_15 delay_0
 print delay_ns
 print replica_lag_ns
+* decoder supply energy over the word 15 access, address change to the next one
+meas tran charge_15 integ i(vdd) from=$&change_15 to=$&change_0
+let energy_fj = -charge_15 * v(vdd)[0] * 1e15
+print energy_fj
+
+* enable lead at the rows over the last predecode line to settle, both accesses
+meas tran enable_row_15 when v(xdecoder.enable)=$&half rise=1
+meas tran low_on_15 when v(xdecoder.low3)=$&half rise=1
+meas tran low_off_15 when v(xdecoder.low0)=$&half fall=1
+meas tran high_on_15 when v(xdecoder.high3)=$&half rise=1
+meas tran high_off_15 when v(xdecoder.high0)=$&half fall=1
+meas tran enable_row_0 when v(xdecoder.enable)=$&half rise=2
+meas tran low_on_0 when v(xdecoder.low0)=$&half rise=1 td=$&change_0
+meas tran low_off_0 when v(xdecoder.low3)=$&half fall=1 td=$&change_0
+meas tran high_on_0 when v(xdecoder.high0)=$&half rise=1 td=$&change_0
+meas tran high_off_0 when v(xdecoder.high3)=$&half fall=1 td=$&change_0
+let lead_15 = enable_row_15 - max(max(low_on_15, low_off_15), max(high_on_15, high_off_15))
+let lead_0 = enable_row_0 - max(max(low_on_0, low_off_0), max(high_on_0, high_off_0))
+let row_margin_ps = min(lead_15, lead_0) * 1e12
+print row_margin_ps
 .endc
 
 .end

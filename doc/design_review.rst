@@ -353,6 +353,135 @@ stages, and no figure is copied or typed in. The faults found are below (M1 to M
 Slips that still pass the controller bench, with no harm shown in the transistors: ``done_t``
 clocked by ``rwl``, ``we_en = write_q & wl_en`` and ``read_q <= ~we``.
 
+Review of the whole-macro plan
+------------------------------
+
+The sections of the plan on the drawn macro and the 64-word variant were read by one reviewer
+who had no part in them, with the built design beside them (column rebuilt, the controller's
+flow run with the planned constraints, transistors counted). L5 concerns the 64-word variant,
+which is not built yet, and is held for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - L1
+     - The plan swapped the pitches (2.54 um is along the wordline, 3.42 um along the bit line,
+       rows mirrored in pairs), so decoder slices, ``din_q`` pins and replica cells would miss
+       their partners by up to 21 um.
+     - Breaks function
+     - Every drawn block reads the pitch and the wordline heights from the drawn column
+       (``layout/ebers_decoder.tcl``, ``layout/ebers_replica.tcl``,
+       ``layout/ebers_control_driver.tcl``), and the controller's pins come from the column's
+       and control driver's labels (``tools/block_ports.py``, ``flow/pins.tcl``). Decoder slices
+       are a mirrored pair on 6.84 um, one replica cell a row. Cell area is given as its pitch,
+       8.69 um2.
+     - LVS of each block's configuration; the joins on paper below. The macro's own LVS comes
+       with the macro script.
+     - Partly
+   * - L2
+     - Zero hold at the pins costs about 40 delay cells, 0.35 pJ a read and 2.5 ns of setup.
+     - Fails read_energy
+     - Pin hold stays 1 ns (run) and 1.5 ns (low voltage), timed as the minimum input delay
+       in ``flow/ebers_ctrl.sdc``. One ``buf_2`` of hold repair is left in the routed netlist.
+     - flow bench (rows ``flow_hold_slack``, ``flow_setup_slack``); read_energy on the routed
+       netlist
+     - Yes
+   * - L3
+     - The routed controller adds a clock tree and a buffer on every input: about 0.54 ns of
+       access and 0.36 pJ a read before any drawn wire.
+     - Fails read_energy and the access budget
+     - ``DONT_BUFFER_PORTS``, and the clock root is a ``clkbuf_8`` in the RTL that the flow keeps,
+       with no tree behind it (see the design failures). The read was measured on the routed
+       netlist with the ``dout`` runs, one supply per block, before the rest was drawn (below).
+     - read_energy, read_energy_budget, access_run, access_run_budget on the routed netlist
+     - Yes
+   * - L4
+     - ``dout`` from the column's foot to a bottom-edge pin must cross the control drivers and a
+       controller routed up to met5 under met4 and met5 stripes.
+     - Breaks function
+     - The controller routes on met1 to met3 (``MAX_ROUTING_LAYER``) with met1 rails and no grid
+       above them (``flow/pdn.tcl``), so met4 is free over it for the ``dout`` runs, which are
+       loaded in the macro netlist at 5 fF each meanwhile.
+     - flow bench (0 routing markers with met3 as the top layer); the joins on paper below;
+       the macro's DRC and LVS come with the macro script
+     - Partly
+
+Review of the landed design
+---------------------------
+
+The landed design was read as netlists, layout scripts, testbenches and waveforms after a whole
+``.ci/run`` in a fresh clone. Each case below was fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - D1
+     - The column painted every device by hand, and no file said so.
+     - Specification not met
+     - The decoder, replica and control drivers place every transistor with the kit's
+       generator, and so do the column's write driver and precharge. @@D1_SENSE@@ The bit cell
+       stays painted, and the README gives the reason.
+     - DRC and LVS of every drawn block's configuration; ``grep -c 'device ' layout/*.tcl``
+     - Yes
+   * - D2
+     - The cell area was given as its bounding box, 10.3 um2.
+     - Wrong figure
+     - The README and datasheet give the pitch, 2.54 by 3.42 um, 8.69 um2, with the bounding
+       box beside it.
+     - README, datasheet
+     - No
+   * - D3
+     - The README's results table began some 150 lines down.
+     - Results hidden
+     - A short table of the binding rows follows the block diagram.
+     - README
+     - No
+   * - D4
+     - The transistor testbenches simulated one controller netlist and the flow timed another.
+     - Two designs signed off
+     - ``make controller`` routes the controller and writes ``build/ebers_ctrl.spice`` from the
+       flow's ``6_final.v``; the ``flow`` bench times that routed block, and the old synthesis
+       script is gone.
+     - flow bench and every macro row, on the same netlist
+     - Yes
+   * - D5
+     - Read energy 6.84 pJ left 2.3% under the 7 pJ limit before the rest was drawn.
+     - Binding row at risk
+     - Measured on the routed controller with the ``dout`` runs, then pulled back (below).
+     - read_energy, read_energy_budget
+     - Yes
+   * - D6
+     - The plot targets called gnuplot, which nothing installed.
+     - Plots not remade
+     - The plot targets check for gnuplot and for ``$PYTHON_EXE`` with ``klayout`` and stop with
+       the command that installs what is missing; the README names both. @@D6_RUN@@
+     - each plot target on a clean clone
+     - No
+
+Read energy before and after the drawn blocks
+---------------------------------------------
+
+@@ENERGY@@
+
+Joins on paper
+--------------
+
+@@JOINS@@
+
 CPU time
 --------
 
