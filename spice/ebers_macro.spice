@@ -61,8 +61,16 @@ cwire_sae    sae    vss 12f
 cwire_sa_iso sa_iso vss 12f
 cwire_we_en  we_en  vss 12f
 cwire_rst_n  rst_n  vss 12f
-* rbl_done runs back from the replica at the far end
-cwire_rbl_done rbl_done vss 11f
+* rbl_done runs back from the replica's foot to the control driver and the controller
+cwire_rbl_done rbl_done vss 16f
+* rwl runs from the dummy row's far end down past the replica to the controller, about 100 um
+cwire_rwl rwl vss 19f
+* addr_q and wl_en run from the controller's left edge to the decoder's predecode, about 40 um
+cwire_addr_q0 addr_q0 vss 8f
+cwire_addr_q1 addr_q1 vss 8f
+cwire_addr_q2 addr_q2 vss 8f
+cwire_addr_q3 addr_q3 vss 8f
+cwire_wl_en wl_en vss 8f
 * din_q runs from the controller to each write driver, 40 um on average
 cwire_din_q0 din_q0 vss 8f
 cwire_din_q1 din_q1 vss 8f

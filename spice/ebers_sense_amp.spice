@@ -2,7 +2,7 @@
 
 * sn follows bl and snb follows blb, so a stored 1 pulls snb low.
 
-.subckt ebers_sense_amp bl blb sae sa_iso pre_n rst_n dout vdd vss
+.subckt ebers_sense_amp bl blb sae sa_iso rst_n dout vdd vss
 
 * isolation, off while sensing (sae) or writing (sa_iso)
 * two in series so neither control needs a gate in front of it
@@ -12,13 +12,9 @@ xiso_bl_write   iso_bl  sa_iso sn      vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 xiso_blb_sense  blb     sae    iso_blb vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.08 pd=1.68 ps=0.84
 xiso_blb_write  iso_blb sa_iso snb     vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.08 as=0.16 pd=0.84 ps=1.68
 
-* sense-node restore
-* gated by sae too, so it never fights the latch while precharge overlaps sensing
-* small, the sense nodes have the whole precharge phase to recover
-xrestore_en  pch   sae   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrestore_sn  sn    pre_n pch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
-xrestore_snb snb   pre_n pch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
-xrestore_eq  sn    pre_n snb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The sense nodes restore through the isolation pairs from the precharged bit
+* lines. An equalizer of their own, gated by pre_n alone, shorted them while sae
+* still held the latch after a read and cost about a picojoule a read.
 
 * cross-coupled latch
 * input pair 1/0.3, side by side in one orientation, offset sigma 14 mV at ss
@@ -27,8 +23,8 @@ xlatch_n_snb snb sn  tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.1
 xlatch_p_sn  sn  snb vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_p_snb snb sn  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, 1.5 um keeps sae light, and dout still settles 0.8 ns after sae at ss
-xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.3 as=0.44 pd=2.6 ps=3.58
+* tail, 1.0 um in two halves keeps sae light, and dout still settles 0.65 ns after sae at ss
+xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.2 as=0.29 pd=2.1 ps=2.58
 
 * output latch, set by snb low and reset by sn low, rst_n forces dout to 0
 * The sense nodes drive it directly. Only the falling bit line's node can drop, so the
