@@ -69,22 +69,22 @@ xwrite12 bit bit 0 we_en vdd 0 ebers_write_driver
 xwrite13 bit bit 0 we_en vdd 0 ebers_write_driver
 xwrite14 bit bit 0 we_en vdd 0 ebers_write_driver
 xwrite15 bit bit 0 we_en vdd 0 ebers_write_driver
-xsense0 bit bit sae sa_iso vdd dout0 vdd 0 ebers_sense_amp
-xsense1 bit bit sae sa_iso vdd dout1 vdd 0 ebers_sense_amp
-xsense2 bit bit sae sa_iso vdd dout2 vdd 0 ebers_sense_amp
-xsense3 bit bit sae sa_iso vdd dout3 vdd 0 ebers_sense_amp
-xsense4 bit bit sae sa_iso vdd dout4 vdd 0 ebers_sense_amp
-xsense5 bit bit sae sa_iso vdd dout5 vdd 0 ebers_sense_amp
-xsense6 bit bit sae sa_iso vdd dout6 vdd 0 ebers_sense_amp
-xsense7 bit bit sae sa_iso vdd dout7 vdd 0 ebers_sense_amp
-xsense8 bit bit sae sa_iso vdd dout8 vdd 0 ebers_sense_amp
-xsense9 bit bit sae sa_iso vdd dout9 vdd 0 ebers_sense_amp
-xsense10 bit bit sae sa_iso vdd dout10 vdd 0 ebers_sense_amp
-xsense11 bit bit sae sa_iso vdd dout11 vdd 0 ebers_sense_amp
-xsense12 bit bit sae sa_iso vdd dout12 vdd 0 ebers_sense_amp
-xsense13 bit bit sae sa_iso vdd dout13 vdd 0 ebers_sense_amp
-xsense14 bit bit sae sa_iso vdd dout14 vdd 0 ebers_sense_amp
-xsense15 bit bit sae sa_iso vdd dout15 vdd 0 ebers_sense_amp
+xsense0 bit bit sae sa_iso pre_n vdd dout0 vdd 0 ebers_sense_amp
+xsense1 bit bit sae sa_iso pre_n vdd dout1 vdd 0 ebers_sense_amp
+xsense2 bit bit sae sa_iso pre_n vdd dout2 vdd 0 ebers_sense_amp
+xsense3 bit bit sae sa_iso pre_n vdd dout3 vdd 0 ebers_sense_amp
+xsense4 bit bit sae sa_iso pre_n vdd dout4 vdd 0 ebers_sense_amp
+xsense5 bit bit sae sa_iso pre_n vdd dout5 vdd 0 ebers_sense_amp
+xsense6 bit bit sae sa_iso pre_n vdd dout6 vdd 0 ebers_sense_amp
+xsense7 bit bit sae sa_iso pre_n vdd dout7 vdd 0 ebers_sense_amp
+xsense8 bit bit sae sa_iso pre_n vdd dout8 vdd 0 ebers_sense_amp
+xsense9 bit bit sae sa_iso pre_n vdd dout9 vdd 0 ebers_sense_amp
+xsense10 bit bit sae sa_iso pre_n vdd dout10 vdd 0 ebers_sense_amp
+xsense11 bit bit sae sa_iso pre_n vdd dout11 vdd 0 ebers_sense_amp
+xsense12 bit bit sae sa_iso pre_n vdd dout12 vdd 0 ebers_sense_amp
+xsense13 bit bit sae sa_iso pre_n vdd dout13 vdd 0 ebers_sense_amp
+xsense14 bit bit sae sa_iso pre_n vdd dout14 vdd 0 ebers_sense_amp
+xsense15 bit bit sae sa_iso pre_n vdd dout15 vdd 0 ebers_sense_amp
 
 .options klu
 .save v(we_en_in) v(we_en) v(pre_n) v(rbl_done) v(sae)

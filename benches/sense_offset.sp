@@ -33,7 +33,7 @@ xcell14 bl blb wl_off vdd 0 ebers_bitcell
 xcell15 bl blb wl_off vdd 0 ebers_bitcell
 xprecharge bl blb pre_n vdd ebers_precharge
 xwrite bl blb 0 we_en vdd 0 ebers_write_driver
-xsense bl blb sae_column sa_iso rst_n dout vdd 0 ebers_sense_amp
+xsense bl blb sae_column sa_iso pre_n rst_n dout vdd 0 ebers_sense_amp
 
 * Each line holds half ones and half zeros, so both lines see the same cell
 * junctions. Without a start the cells would sit metastable in the operating point.

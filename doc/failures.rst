@@ -204,16 +204,24 @@ generator's 1 um fingers lose drive in the kit's narrow-width bins (0.5 um finge
 ``pre_n`` took 0.68 ns at ss against a 0.5 ns row that had no budget behind it; the row now holds
 what the design must guarantee, ``we_en`` below 10% of VDD before ``pre_n`` falls through 90%.
 
-Sense-node equalizer fighting the latch
----------------------------------------
+Sense-node restore fighting the latch
+------------------------------------
 
 With the decoder, replica and control drivers extracted the read testbench gave 7.60 pJ at tt,
 1.8 V and 27 C, and a copy with one supply per block put 0.32 pJ more in the columns than with
-those three blocks as schematics, though the column was the same. The sense amplifier's
-equalizer between ``sn`` and ``snb`` was gated by ``pre_n`` alone. After a read ``pre_n`` falls
-once ``rwl`` has fallen, while ``sae`` still holds the latch until the replica line is restored
-and ``rbl_done`` falls, so for that interval the equalizer shorted a latch whose tail was on,
-and the slower the replica's release, the longer the short. Taking the equalizer and the three
-other restore devices out, so the sense nodes restore through the isolation pairs from the
-precharged bit lines, and narrowing the tail from 1.5 to 1.0 um cut the read by 0.95 pJ in a copy with the
-column as its schematic (5.55 against 4.59 pJ) with the same access time.
+those three blocks as schematics, though the column was the same. The sense amplifier's restore
+joined ``sn`` and ``snb``: an equalizer gated by ``pre_n`` alone, and the two restore devices,
+also gated by ``pre_n``, meeting on one enable node. After a read ``pre_n`` falls once ``rwl``
+has fallen, while ``sae`` still holds the latch until the replica line is restored and
+``rbl_done`` falls, so for that interval the restore shorted a latch whose tail was on, and the
+slower the replica's release, the longer the short. Three tries:
+
+- Every restore device out, the sense nodes restored through the isolation pairs, and the tail
+  narrowed from 1.5 to 1.0 um: 6.37 pJ on the drawn macro. The column testbench then read one
+  bit wrong at sf, 1.45 V (sample 3 of 3). A sense node left low by a read stays isolated
+  through a write and was restored only by sharing charge with a precharged bit line in the
+  short precharge of that testbench.
+- The restore devices back without the equalizer: 7.11 pJ, since the shared enable node still
+  joined the two sides.
+- A restore enable for each side, so nothing joins ``sn`` and ``snb``: see the figures in the
+  design review.

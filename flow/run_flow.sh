@@ -26,7 +26,7 @@ build() {
     local column=$root/build/layout/ebers_column.gds driver=$root/build/layout/ebers_control_driver.gds
     local ports width height
     [ -f "$column" ] && [ -f "$driver" ] || fail "no column or control driver layout in build/layout"
-    ports=$("${PYTHON_EXE:-python3}" "$root/tools/block_ports.py" "$column" "$driver") \
+    ports=$("${PYTHON_EXE:?PYTHON_EXE is not set}" "$root/tools/block_ports.py" "$column" "$driver") \
         || fail "cannot read the blocks' ports"
     set -a
     eval "$ports"

@@ -25,6 +25,11 @@ set size(xdin_n_wp) 0.84
 # sense amplifier
 set size(xiso_w) 0.55
 set size(xiso_l) 0.15
+set size(xrestore_en_w) 0.42
+set size(xrestore_en_l) 0.15
+set size(xrestore_sn_w) 0.42
+set size(xrestore_snb_w) 0.42
+set size(xrestore_l) 0.15
 set size(xlatch_n_w) 1.0
 set size(xlatch_n_l) 0.3
 set size(xlatch_p_w) 1.0
@@ -531,7 +536,7 @@ proc li_detour {x y1 y2 side_x jog1 jog2} {
 }
 
 # Sense amplifier core, in the n-well under its own vdd rail below the precharge: the two
-# isolation pairs, the latch PMOS over the latch NMOS with
+# isolation pairs, the restore devices, the latch PMOS over the latch NMOS with
 # their gates shared and cross-coupled in li1 between them, and the tail. sn and
 # snb run down the column in li1 at the left and right, sae in met2 at the left.
 proc draw_sense_core {} {
@@ -599,15 +604,71 @@ proc draw_sense_core {} {
     m1_m2 $blb $s2_mid
     vwire m2 $blb $s2_mid 0 0.26
 
-    # Sense nodes restore through the isolation pairs from the precharged bit lines, so
-    # the rows below the isolation hold no device, only the sn and snb runs.
-    set lane_c [expr {$lane_b - 0.9}]
-    set lane_d [expr {$lane_c - 0.9}]
+    # Restore devices for sn and snb with pch at their inner ends, in the row below an empty
+    # one. An equalizer between sn and snb was taken out, because pre_n alone gated it and it
+    # shorted the latch while sae still held it after a read.
+    set rs_l $size(xrestore_l)
+    set rs_in [expr {$sn + 0.145 + $rs_l / 2}]
+    set rs_in_r [expr {$width - $rs_in}]
+    set pch_l [expr {$rs_in + 0.145 + $rs_l / 2}]
+    set pch_r [expr {$width - $pch_l}]
+    set s3_top [expr {$lane_b - 0.51}]
+    set s3_bottom [expr {$s3_top - $size(xrestore_sn_w)}]
+    set s4_top [expr {$s3_bottom - 0.27}]
+    if {$size(xrestore_sn_w) != $size(xrestore_snb_w)} {
+        error "the restore row needs xrestore_sn and xrestore_snb of one width"
+    }
+    set s4_bottom [expr {$s4_top - $size(xrestore_sn_w)}]
+    set lane_c [expr {$s4_bottom - 0.32}]
+
+    strip p $s4_bottom $size(xrestore_sn_w) [list [list c $sn] [list g $rs_in $rs_l] [list c $pch_l]]
+    strip p $s4_bottom $size(xrestore_snb_w) [list [list c $pch_r] [list g $rs_in_r $rs_l] [list c $snb]]
+    vwire poly $rs_in $s4_top $lane_c $rs_l
+    vwire poly $rs_in_r $s4_bottom $lane_c $rs_l
+    foreach x [list $rs_in $rs_in_r] {
+        poly_pad $x $lane_c v
+        li_m1 $x $lane_c
+    }
+    hwire m1 $lane_c $rs_in $rs_in_r 0.14
+    m1_m2 $pre_x $lane_c
+    vwire m2 $pre_x $cell(precharge,pad_y) $lane_c 0.14
+    m1_m2 $pre_x $cell(precharge,pad_y)
+
+    set s4_mid [expr {($s4_top + $s4_bottom) / 2}]
+    li_m2 $pch_l $s4_mid
+    li_m2 $pch_r $s4_mid
+
+    # Restore enables, pch | sae | vdd | sae | pch, one for each side. A shared pch would
+    # join sn and snb through the two restore devices while pre_n is low and sae still
+    # holds the latch.
+    set en_l $size(xrestore_en_l)
+    set en_vdd $xc
+    set en_gate [expr {($pch_l + $en_vdd) / 2}]
+    set en_gate_r [expr {$width - $en_gate}]
+    set s5_top [expr {$lane_c - 0.325}]
+    set s5_bottom [expr {$s5_top - $size(xrestore_en_w)}]
+    set lane_d [expr {$s5_bottom - 0.32}]
+    strip p $s5_bottom $size(xrestore_en_w) [list [list c $pch_l] [list g $en_gate $en_l] [list c $en_vdd] \
+        [list g $en_gate_r $en_l] [list c $pch_r]]
+    set s5_mid [expr {($s5_top + $s5_bottom) / 2}]
+    foreach x [list $pch_l $pch_r] {
+        li_m2 $x $s5_mid
+        vwire m2 $x $s4_mid $s5_mid 0.14
+    }
+    foreach x [list $en_gate $en_gate_r] {
+        vwire poly $x $s5_bottom [expr {$lane_d + 0.075}] $en_l
+    }
+    rect poly $pch_l [expr {$lane_d - 0.165}] [expr {$en_gate_r + $en_l / 2}] [expr {$lane_d + 0.165}]
+    poly_pad $pch_l $lane_d v
+    li_m1 $pch_l $lane_d
+    hwire m1 $lane_d $sae_x $pch_l 0.14
+    m1_m2 $sae_x $lane_d
 
     # vdd rail
     set rail_d [expr {$lane_d - 0.45}]
     hwire m1 $rail_d 0 $width
-    tap n [expr {$xc + 0.03}] $rail_d
+    tap n [expr {$en_vdd + 0.03}] $rail_d
+    vwire li $en_vdd $s5_mid $rail_d
     m1_m3 $cell(array,vdd_x) $rail_d
 
     # Latch PMOS over latch NMOS, sn | snb gate | vdd or tail | sn gate | snb
@@ -926,12 +987,13 @@ proc sense_ports {} {
     port_label blb m2 [expr {$blb - 0.13}] [expr {$mid - 0.16}] [expr {$blb + 0.13}] [expr {$mid + 0.16}] 2
     set index 3
     foreach {name x y} [list sae 1.27 $cell(sense,lane_b) sa_iso 1.27 $cell(sense,lane_a) \
+                            pre_n 1.27 $cell(sense,lane_c) \
                             rst_n {*}$cell(sense,rst_n) dout {*}$cell(sense,dout)] {
         port_label $name m1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.1}] $index
         incr index
     }
-    port_label vdd m1 0 [expr {$cell(sense,bottom) - 0.13}] $width [expr {$cell(sense,bottom) + 0.13}] 7
-    port_label vss m1 0 [expr {$cell(sense,rail_c) - 0.13}] $width [expr {$cell(sense,rail_c) + 0.13}] 8
+    port_label vdd m1 0 [expr {$cell(sense,bottom) - 0.13}] $width [expr {$cell(sense,bottom) + 0.13}] 8
+    port_label vss m1 0 [expr {$cell(sense,rail_c) - 0.13}] $width [expr {$cell(sense,rail_c) + 0.13}] 9
 }
 
 # getcell puts a cell's bounding box at the box, so each block carries a fixed one

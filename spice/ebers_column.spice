@@ -24,6 +24,6 @@ xcell15 bl blb wl15 vdd vss ebers_bitcell
 * periphery
 xprecharge bl blb pre_n vdd ebers_precharge
 xwrite bl blb din we_en vdd vss ebers_write_driver
-xsense bl blb sae sa_iso rst_n dout vdd vss ebers_sense_amp
+xsense bl blb sae sa_iso pre_n rst_n dout vdd vss ebers_sense_amp
 
 .ends ebers_column

@@ -2,7 +2,7 @@
 
 * sn follows bl and snb follows blb, so a stored 1 pulls snb low.
 
-.subckt ebers_sense_amp bl blb sae sa_iso rst_n dout vdd vss
+.subckt ebers_sense_amp bl blb sae sa_iso pre_n rst_n dout vdd vss
 
 * isolation, off while sensing (sae) or writing (sa_iso)
 * two in series so neither control needs a gate in front of it
@@ -12,9 +12,16 @@ xiso_bl_write   iso_bl  sa_iso sn      vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 xiso_blb_sense  blb     sae    iso_blb vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.08 pd=1.68 ps=0.84
 xiso_blb_write  iso_blb sa_iso snb     vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.08 as=0.16 pd=0.84 ps=1.68
 
-* The sense nodes restore through the isolation pairs from the precharged bit
-* lines. An equalizer of their own, gated by pre_n alone, shorted them while sae
-* still held the latch after a read and cost about a picojoule a read.
+* sense-node restore
+* gated by sae too, so it never fights the latch while precharge overlaps sensing
+* small, the sense nodes have the whole precharge phase to recover
+* Each side has its own enable. Nothing may join sn and snb while pre_n is low and
+* sae still holds the latch after a read: an equalizer, or a shared enable node,
+* did so and cost about a picojoule a read over 16 columns.
+xrestore_en_sn  pch_sn  sae   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
+xrestore_en_snb pch_snb sae   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
+xrestore_sn     sn      pre_n pch_sn  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrestore_snb    snb     pre_n pch_snb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cross-coupled latch
 * input pair 1/0.3, side by side in one orientation, offset sigma 14 mV at ss

@@ -1,4 +1,4 @@
-EBERS block run: clock pin to wl_en through the routed controller and its clock tree
+EBERS block run: clock pin to wl_en through the routed controller and its clock root
 
 * The controller is reset, then two reads are clocked, so the start toggle
 * rises in one and falls in the other, and the slower gives the stage. The
@@ -53,6 +53,13 @@ cwire_din_q12 din_q12 0 8f
 cwire_din_q13 din_q13 0 8f
 cwire_din_q14 din_q14 0 8f
 cwire_din_q15 din_q15 0 8f
+
+* joins to the decoder, as the macro's estimates
+cwire_addr_q0 addr_q0 0 8f
+cwire_addr_q1 addr_q1 0 8f
+cwire_addr_q2 addr_q2 0 8f
+cwire_addr_q3 addr_q3 0 8f
+cwire_wl_en wl_en 0 8f
 
 .options klu
 .tran 10p 20n

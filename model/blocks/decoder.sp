@@ -2,7 +2,7 @@ EBERS block run: decoder, address and wl_en to the wordlines and the dummy row
 
 * The address moves from word 0 to word 15 with wl_en low, so the select lines
 * of row 15 rise and those of row 0 fall, then wl_en rises.
-* Each input comes through the kit gate that drives it in the controller.
+* Each input comes through a kit gate of about the drive of the controller's own.
 vmacro vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -12,14 +12,14 @@ xaddr1 source_addr 0 0 vdd vdd addr_q1 sky130_fd_sc_hd__buf_1
 xaddr2 source_addr 0 0 vdd vdd addr_q2 sky130_fd_sc_hd__buf_1
 xaddr3 source_addr 0 0 vdd vdd addr_q3 sky130_fd_sc_hd__buf_1
 
-* wl_en leaves an o22ai_1 in the controller, here with one input live
+* wl_en through a gate with one input live
 vsource_enable source_enable 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 xenable source_enable 0 vdd 0 0 0 vdd vdd wl_en sky130_fd_sc_hd__o22ai_1
 
 xdecoder addr_q0 addr_q1 addr_q2 addr_q3 wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 ebers_decoder
 
-* next stages: the replica on rwl, and the controller's two gates on rwl
+* next stages: the replica on rwl, and two kit gates on rwl as in the controller
 xreplica rwl pre_n 0 rbl_done vdd 0 ebers_replica
 vpre_n pre_n 0 {vdd}
 xpre_gate wl_en rwl 0 0 vdd vdd pre_or sky130_fd_sc_hd__or2_1
@@ -42,6 +42,13 @@ xload13 wl15 0 ebers_decoder_load
 xload14 wl15 0 ebers_decoder_load
 xload15 wl15 0 ebers_decoder_load
 cwire_wl15 wl15 0 16f
+* joins to the controller, as the macro's estimates
+cwire_rwl rwl 0 19f
+cwire_addr_q0 addr_q0 0 8f
+cwire_addr_q1 addr_q1 0 8f
+cwire_addr_q2 addr_q2 0 8f
+cwire_addr_q3 addr_q3 0 8f
+cwire_wl_en wl_en 0 8f
 
 .options klu
 .tran 10p 7n

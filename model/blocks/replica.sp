@@ -25,9 +25,16 @@ xreplica rwl pre_n lv_mode rbl_done vdd 0 ebers_replica
 xdriver pre_n_control read_q rbl_done 0 0 pre_n sae sa_iso we_en vdd 0 ebers_control_driver
 vread_q read_q 0 {vdd}
 xdone rbl_done vdd vdd 0 0 vdd vdd done_t sky130_fd_sc_hd__dfrtp_1
-cwire_rbl_done rbl_done 0 11f
+cwire_rbl_done rbl_done 0 16f
 cwire_pre_n pre_n 0 12f
 cwire_sae sae 0 12f
+* joins to the controller, as the macro's estimates
+cwire_rwl rwl 0 19f
+cwire_addr_q0 addr_q0 0 8f
+cwire_addr_q1 addr_q1 0 8f
+cwire_addr_q2 addr_q2 0 8f
+cwire_addr_q3 addr_q3 0 8f
+cwire_wl_en wl_en 0 8f
 
 .options klu
 .tran 10p 9n
