@@ -433,7 +433,7 @@ The landed design was read as netlists, layout scripts, testbenches and waveform
      - The column painted every device by hand, and no file said so.
      - Specification not met
      - The decoder, replica and control drivers place every transistor with the kit's
-       generator, and so do the column's write driver and precharge. @@D1_SENSE@@ The bit cell
+       generator, and so do the column's write driver and precharge. The column's sense amplifier is still painted and stands in the pending list. The bit cell
        stays painted, and the README gives the reason.
      - DRC and LVS of every drawn block's configuration; ``grep -c 'device ' layout/*.tcl``
      - Yes
@@ -468,19 +468,138 @@ The landed design was read as netlists, layout scripts, testbenches and waveform
      - The plot targets called gnuplot, which nothing installed.
      - Plots not remade
      - The plot targets check for gnuplot and for ``$PYTHON_EXE`` with ``klayout`` and stop with
-       the command that installs what is missing; the README names both. @@D6_RUN@@
+       the command that installs what is missing; the README names both. ``make plot-offset``, ``make plot-access`` and ``make plot-column`` ran on a clean clone of
+       commit 6a6847b with gnuplot installed. The first two wrote their PNGs byte for byte as
+       committed, and the third drew the column as it is now.
      - each plot target on a clean clone
      - No
 
 Read energy before and after the drawn blocks
 ---------------------------------------------
 
-@@ENERGY@@
+The read testbench was run at tt, 1.8 V and 27 C on copies of the macro netlist that give each
+block its own supply (``signoff sim`` of ``read``, the worst legal sequence). Figures are in pJ a
+read, the mean of the two far-word reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Controller
+     - Control drivers
+     - Decoder
+     - Replica
+     - Columns
+     - Total
+   * - Routed controller with the flow's own clock tree, ``dout`` runs at 5 fF, decoder, replica and
+       control drivers as schematics
+     - 1.36
+     - 1.09
+     - 0.80
+     - 0.16
+     - 3.81
+     - 7.22
+   * - The same with one clock root kept by the flow
+     - 1.20
+     - 1.09
+     - 0.79
+     - 0.16
+     - 3.81
+     - 7.05
+   * - Decoder, replica and control drivers drawn and extracted
+     - 1.23
+     - 1.18
+     - 1.10
+     - 0.22
+     - 4.02
+     - 7.75
+   * - Write driver and precharge from the generators, output buffer 0.6/1.2 um
+     - 1.23
+     - 1.12
+     - 1.08
+     - 0.22
+     - 3.95
+     - 7.60
+   * - The same with the decoder, replica and control drivers as schematics, for comparison
+     - 1.19
+     - 1.04
+     - 0.71
+     - 0.15
+     - 3.63
+     - 6.73
+
+The columns' 0.32 pJ between the last two rows, with the column unchanged, came from the sense
+amplifier's restore joining ``sn`` and ``snb`` while ``sae`` held the latch (Design failures,
+"Sense-node restore fighting the latch"). With a restore enable for each side, a 1.0 um tail
+and join estimates for ``addr_q``, ``wl_en``, ``rwl`` and ``rbl_done``, the whole read testbench
+gives 6.69 pJ (no split run), under the 7 pJ limit and 0.04 pJ over the 6.65 pJ budget, which
+stands in the pending list. The decoder's enable moved into its low predecode lines, so rows
+became NAND2, cut the decoder's own read from 1,085 to 882 fJ in its testbench and passed its
+rows, but the enable then led the low address bits at the predecode by only 13 to 42 ps at
+tt, ss, ff and sf (35 to 75 ps before), so it was set aside.
 
 Joins on paper
 --------------
 
-@@JOINS@@
+The drawn blocks were laid out on paper in the plan's floorplan, in the column's coordinates
+(x from column 0's left edge, y from the array's bottom): decoder at x -52.8 to 0 with its
+dummy row over the array up to y 58.6, 16 columns at x 0 to 40.64 down to y -35.1, replica
+beside column 15 at x 40.64 to 45.64 from y -19.5 to 55.3, control drivers under the columns at
+y -40.5 to -35.1, controller under them at y -78.6 to -40.5. Each join was checked for a straight
+run or one L on two layers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Join
+     - Path
+     - Finding
+   * - ``wl0`` to ``wl15``, ``rwl`` into the replica
+     - decoder's right edge to column 0 and the dummy row's end to the replica's left edge, met1
+     - Straight. The decoder's ``rwl`` sits at y 55.21 and the replica's at 55.12, so the two
+       met1 ends overlap by 0.17 um only. The replica script should read the decoder's label.
+   * - ``pre_n``, ``read_q``, ``sa_iso``, ``we_en`` into the control drivers
+     - controller's top edge straight up to the drivers' bottom pins, met2
+     - Straight by construction, the pins are placed from the drivers' labels.
+   * - Control driver outputs into the columns
+     - met2 stubs on the drivers' top edge, up to a met3 line across the 16 columns at each
+       port's height, down by a via stack onto each column's met1 port
+     - One L. The via stacks need met2 clear at x 1.27 of each column at those heights.
+   * - ``din_q[i]`` to column i
+     - controller's top edge, through the control driver strip, to ``din`` at y -5.2
+     - Not clear. The strip's own met2 stubs land on the din tracks of columns 4 and 14
+       (x 11.57 to 11.83 against 11.70, 36.81 to 37.07 against 37.10), so two controller pins
+       sit two tracks aside and need an L, and the crossing of the strip and of the column's
+       periphery must be on met3 under the met3 control lines. The strip should keep met2
+       channels at every column's ``din`` x, or ``din`` should move to the column's foot.
+   * - ``dout[i]`` to its pin
+     - straight down on met4 from the column's port at y -32.6, over the control drivers and the
+       controller, which use nothing above met3
+     - Straight. The met4 straps must keep off x = 0.93 + 2.54 i.
+   * - ``addr_q``, ``wl_en`` into the decoder
+     - controller's left edge, met3 left to the decoder's bottom pins at x -51.2 to -28.8, then
+       met2 up to y -20.65
+     - One L, 55 to 75 um long against the 40 um estimated in the netlist. A predecode placed
+       over the controller's left end would shorten it.
+   * - ``rbl_done`` to the control drivers and the controller
+     - replica's bottom pin at x 42.74 down on met2, met1 or met3 into both right edges
+     - Two Ls on one vertical run.
+   * - ``rwl`` to the controller
+     - from the dummy row's far end down beside the replica to the controller's right edge
+     - One L, about 100 um, estimated at 19 fF.
+   * - ``pre_n`` into the replica
+     - replica's pin on its bottom edge at x 44.94
+     - Not reachable by one L: the pre_n line runs across the columns at y -8.9 and the
+       replica's foot lies between. The pin should move to the replica's left edge at the
+       columns' ``pre_n`` height.
+   * - ``lv_mode``, ``rst_n`` to their pins
+     - ``lv_mode`` straight down from the replica's foot beside the controller; ``rst_n`` up
+       beside the controller to a met3 line across the columns at y -27.1
+     - Straight and one L.
+
+The floorplan's bounding box is about 98 by 137 um, 13,500 um2, against the plan's 8,000 um2
+budget for the macro. The decoder's predecode (52 um wide) and the controller (38 um tall under
+the whole width) take most of the excess.
 
 CPU time
 --------

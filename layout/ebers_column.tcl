@@ -36,9 +36,9 @@ set size(xlatch_p_w) 1.0
 set size(xlatch_p_l) 0.15
 set size(xtail_w) 1.0
 set size(xtail_l) 0.15
-set size(xlatch_q_wn) 1.26
+set size(xlatch_q_wn) 0.84
 set size(xlatch_q_wp) 0.42
-set size(xlatch_qb_wn) 1.26
+set size(xlatch_qb_wn) 0.84
 set size(xlatch_qb_wp) 0.42
 set size(xdout_wn) 0.6
 set size(xdout_wp) 1.2
@@ -56,54 +56,9 @@ file mkdir $out_dir
 
 source [file join [file dirname [file normalize [info script]]] ebers_draw.tcl]
 
-# Painted strips of the sense amplifier
-# Gates run vertically and a device's width runs up the column, so every block keeps
-# to the cell pitch. A strip is a row of diffusion given by its items, {c X} for a
-# contact column and {g X L} for a gate, at their centres.
-proc strip {type bottom width items} {
-    set first [lindex $items 0 1]
-    set last [lindex $items end 1]
-    rect [expr {$type eq "n" ? "ndiff" : "pdiff"}] [expr {$first - 0.145}] $bottom \
-        [expr {$last + 0.145}] [expr {$bottom + $width}]
-    foreach item $items {
-        lassign $item kind x length
-        if {$kind eq "c"} {
-            contacts [expr {$type eq "n" ? "ndc" : "pdc"}] $x $bottom [expr {$bottom + $width}]
-        } else {
-            rect poly [expr {$x - $length / 2}] [expr {$bottom - 0.13}] \
-                [expr {$x + $length / 2}] [expr {$bottom + $width + 0.13}]
-        }
-    }
-}
-
-# A column of diffusion contacts at X under one li1 strip, an odd number of them
-# 0.1 um inside the strip, so that one sits at the middle where a via may stack
-proc contacts {type x bottom top} {
-    set middle [expr {($bottom + $top) / 2}]
-    set reach [expr {max(0, ($top - $bottom) / 2 - 0.185)}]
-    set pairs [expr {int(floor($reach / 0.34 + 1e-6))}]
-    for {set index -$pairs} {$index <= $pairs} {incr index} {
-        square $type $x [expr {$middle + $index * 0.34}] 0.17
-    }
-    rect li [expr {$x - 0.085}] [expr {$middle - $pairs * 0.34 - 0.165}] \
-        [expr {$x + 0.085}] [expr {$middle + $pairs * 0.34 + 0.165}]
-}
-
-# Poly contact with its pad; li1 widens across (h) or along (v) the column
-proc poly_pad {x y {direction h}} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    square pc $x $y 0.17
-    if {$direction eq "h"} {
-        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    } else {
-        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    }
-}
-
-
 # Generated devices
-# The write driver and precharge transistors are kit devices from the generator, with
-# li1 only on their contacts. Gates run vertically and a width runs up the column.
+# Every periphery transistor is a kit device from the generator, with li1 only on
+# its contacts. Gates run vertically and a width runs up the column.
 
 # Gate contact pad centre from the diffusion edge, and the finger pitch of a
 # multi-finger device at l = 0.15 and 0.18
@@ -526,455 +481,400 @@ proc m1_m3 {x y} {
     rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
-# li1 column at X from Y1 to Y2 that steps sideways to SIDE_X between JOG1 and JOG2
-proc li_detour {x y1 y2 side_x jog1 jog2} {
-    vwire li $x $y1 [expr {$jog1 - 0.17}]
-    rect li [expr {min($x, $side_x) - 0.085}] [expr {$jog1 - 0.17}] [expr {max($x, $side_x) + 0.085}] $jog1
-    vwire li $side_x $jog1 $jog2
-    rect li [expr {min($x, $side_x) - 0.085}] $jog2 [expr {max($x, $side_x) + 0.085}] [expr {$jog2 + 0.17}]
-    vwire li $x [expr {$jog2 + 0.17}] $y2
-}
-
-# Sense amplifier core, in the n-well under its own vdd rail below the precharge: the two
-# isolation pairs, the restore devices, the latch PMOS over the latch NMOS with
-# their gates shared and cross-coupled in li1 between them, and the tail. sn and
-# snb run down the column in li1 at the left and right, sae in met2 at the left.
+# Sense amplifier core, in rows from the precharge down: the write and sense isolation
+# pairs, the restore enables, the restore pair, the tail, then the latch NMOS over the
+# latch PMOS. sn and snb run down in met2 on mirrored tracks. The sense pair and the
+# enables share one sae lane between them, and the tail's gate reaches it in poly.
 proc draw_sense_core {} {
-    global size cell
+    global size cell pad_gap finger
     set width $cell(bitcell,width)
     set bl $cell(bitcell,bit_l)
     set blb $cell(bitcell,bit_r)
     set xc [expr {$width / 2}]
-    set sn 0.40
-    set snb [expr {$width - $sn}]
-    set sae_x 0.2
-    set pre_x $xc
+    set sn_x 0.84
+    set snb_x [expr {$width - $sn_x}]
+    set vss_x $bl
+    set vdd_x $blb
+    set w_restore $size(xrestore_sn_w)
+    if {$size(xrestore_snb_w) != $w_restore} {
+        error "the restore pair needs xrestore_sn and xrestore_snb of one width"
+    }
 
     # vdd rail and well tap under the precharge
     set y0 [expr {$cell(precharge,bottom) - 0.25}]
     hwire m1 $y0 0 $width
     tap n 0.6 $y0
 
-    # Isolation pairs, sn | sa_iso | sae | bl and blb | sae | sa_iso | snb
-    set iso_l $size(xiso_l)
+    # Write isolation iso_bl | sa_iso | sn and snb | sa_iso | iso_blb, gates up on sa_iso
     set iso_w $size(xiso_w)
-    set iso_in [expr {$sn + 0.145 + $iso_l / 2}]
-    set iso_sae [expr {$iso_in + 0.21 + $iso_l}]
-    set iso_bl [expr {$iso_sae + 0.145 + $iso_l / 2}]
-    set iso_in_r [expr {$width - $iso_in}]
-    set iso_sae_r [expr {$width - $iso_sae}]
-    set iso_blb [expr {$width - $iso_bl}]
+    set iso_l $size(xiso_l)
+    set iso_reach [reach $iso_l]
+    set gate_a [expr {$sn_x - $iso_reach}]
+    set gate_b [expr {$snb_x + $iso_reach}]
+    set w_top [expr {$y0 - 0.5 - $pad_gap(p)}]
+    set w_mid [expr {$w_top - $iso_w / 2}]
+    set w_bot [expr {$w_top - $iso_w}]
+    fet p xiso_bl_write $gate_a $w_mid $iso_w $iso_l 1 top
+    fet p xiso_blb_write $gate_b $w_mid $iso_w $iso_l 1 top
+    set lane_a [expr {$w_top + $pad_gap(p)}]
+    hwire li $lane_a [expr {$gate_a - 0.165}] [expr {$gate_b + 0.165}] 0.17
+    li_m1 $xc $lane_a
+    li_m2 $sn_x $w_mid
+    li_m2 $snb_x $w_mid
 
-    set lane_a [expr {$y0 - 0.45}]
-    set s1_top [expr {$lane_a - 0.51}]
-    set s1_bottom [expr {$s1_top - $iso_w}]
-    set s2_top [expr {$s1_bottom - 0.27}]
-    set s2_bottom [expr {$s2_top - $iso_w}]
-    set lane_b [expr {$s2_bottom - 0.51}]
-
-    strip p $s1_bottom $iso_w [list [list c $sn] [list g $iso_in $iso_l] [list g $iso_sae $iso_l] [list c $iso_bl]]
-    strip p $s2_bottom $iso_w [list [list c $iso_blb] [list g $iso_sae_r $iso_l] [list g $iso_in_r $iso_l] [list c $snb]]
-    vwire poly $iso_sae $s1_top $s2_bottom $iso_l
-    vwire poly $iso_in_r $s1_top $s2_bottom $iso_l
-
-    # sa_iso above, sae below
-    foreach x [list $iso_in $iso_in_r] {
-        vwire poly $x $s1_top $lane_a $iso_l
-        poly_pad $x $lane_a
-        li_m1 $x $lane_a
+    # Sense isolation iso_bl | sae | bl and blb | sae | iso_blb, gates down on sae
+    set s_top [expr {$w_bot - 0.48}]
+    set s_mid [expr {$s_top - $iso_w / 2}]
+    set s_bot [expr {$s_top - $iso_w}]
+    fet p xiso_bl_sense $gate_a $s_mid $iso_w $iso_l 1 bottom
+    fet p xiso_blb_sense $gate_b $s_mid $iso_w $iso_l 1 bottom
+    foreach x [list [expr {$gate_a - $iso_reach}] [expr {$gate_b + $iso_reach}]] {
+        vwire li $x $w_mid $s_mid
     }
-    hwire m1 $lane_a $iso_in $iso_in_r 0.14
-    foreach x [list $iso_sae $iso_sae_r] {
-        vwire poly $x $s2_bottom $lane_b $iso_l
-        poly_pad $x $lane_b
-        li_m1 $x $lane_b
+    foreach x [list $sn_x $snb_x] line [list $bl $blb] {
+        li_m1 $x $s_mid
+        hwire m1 $s_mid $x $line
+        m1_m2 $line $s_mid
+        vwire m2 $line $s_mid 0 0.26
     }
-    hwire m1 $lane_b $sae_x $iso_sae_r 0.14
-    m1_m2 $sae_x $lane_b
+    set lane_b [expr {$s_bot - $pad_gap(p)}]
+    hwire li $lane_b [expr {$gate_a - 0.165}] [expr {$gate_b + 0.165}] 0.17
+    li_m1 $xc $lane_b
 
-    # Bit lines in over met1
-    set s1_mid [expr {($s1_top + $s1_bottom) / 2}]
-    set s2_mid [expr {($s2_top + $s2_bottom) / 2}]
-    li_m1 $iso_bl $s1_mid
-    hwire m1 $s1_mid $bl $iso_bl
-    m1_m2 $bl $s1_mid
-    vwire m2 $bl $s1_mid 0 0.26
-    li_m1 $iso_blb $s2_mid
-    hwire m1 $s2_mid $iso_blb $blb
-    m1_m2 $blb $s2_mid
-    vwire m2 $blb $s2_mid 0 0.26
-
-    # Restore devices for sn and snb with pch at their inner ends, in the row below an empty
-    # one. An equalizer between sn and snb was taken out, because pre_n alone gated it and it
-    # shorted the latch while sae still held it after a read.
-    set rs_l $size(xrestore_l)
-    set rs_in [expr {$sn + 0.145 + $rs_l / 2}]
-    set rs_in_r [expr {$width - $rs_in}]
-    set pch_l [expr {$rs_in + 0.145 + $rs_l / 2}]
-    set pch_r [expr {$width - $pch_l}]
-    set s3_top [expr {$lane_b - 0.51}]
-    set s3_bottom [expr {$s3_top - $size(xrestore_sn_w)}]
-    set s4_top [expr {$s3_bottom - 0.27}]
-    if {$size(xrestore_sn_w) != $size(xrestore_snb_w)} {
-        error "the restore row needs xrestore_sn and xrestore_snb of one width"
-    }
-    set s4_bottom [expr {$s4_top - $size(xrestore_sn_w)}]
-    set lane_c [expr {$s4_bottom - 0.32}]
-
-    strip p $s4_bottom $size(xrestore_sn_w) [list [list c $sn] [list g $rs_in $rs_l] [list c $pch_l]]
-    strip p $s4_bottom $size(xrestore_snb_w) [list [list c $pch_r] [list g $rs_in_r $rs_l] [list c $snb]]
-    vwire poly $rs_in $s4_top $lane_c $rs_l
-    vwire poly $rs_in_r $s4_bottom $lane_c $rs_l
-    foreach x [list $rs_in $rs_in_r] {
-        poly_pad $x $lane_c v
-        li_m1 $x $lane_c
-    }
-    hwire m1 $lane_c $rs_in $rs_in_r 0.14
-    m1_m2 $pre_x $lane_c
-    vwire m2 $pre_x $cell(precharge,pad_y) $lane_c 0.14
-    m1_m2 $pre_x $cell(precharge,pad_y)
-
-    set s4_mid [expr {($s4_top + $s4_bottom) / 2}]
-    li_m2 $pch_l $s4_mid
-    li_m2 $pch_r $s4_mid
-
-    # Restore enables, pch | sae | vdd | sae | pch, one for each side. A shared pch would
-    # join sn and snb through the two restore devices while pre_n is low and sae still
-    # holds the latch.
+    # Restore enables pch_sn | sae | vdd and vdd | sae | pch_snb, their gate contacts
+    # shared with the sense pair's on the sae lane
+    set en_w $size(xrestore_en_w)
     set en_l $size(xrestore_en_l)
-    set en_vdd $xc
-    set en_gate [expr {($pch_l + $en_vdd) / 2}]
-    set en_gate_r [expr {$width - $en_gate}]
-    set s5_top [expr {$lane_c - 0.325}]
-    set s5_bottom [expr {$s5_top - $size(xrestore_en_w)}]
-    set lane_d [expr {$s5_bottom - 0.32}]
-    strip p $s5_bottom $size(xrestore_en_w) [list [list c $pch_l] [list g $en_gate $en_l] [list c $en_vdd] \
-        [list g $en_gate_r $en_l] [list c $pch_r]]
-    set s5_mid [expr {($s5_top + $s5_bottom) / 2}]
-    foreach x [list $pch_l $pch_r] {
-        li_m2 $x $s5_mid
-        vwire m2 $x $s4_mid $s5_mid 0.14
+    set en_reach [reach $en_l]
+    set e_top [expr {$lane_b - $pad_gap(p)}]
+    set e_mid [expr {$e_top - $en_w / 2}]
+    set e_bot [expr {$e_top - $en_w}]
+    fet p xrestore_en_sn $gate_a $e_mid $en_w $en_l 1 top
+    fet p xrestore_en_snb $gate_b $e_mid $en_w $en_l 1 top
+
+    # Enable vdd on an li1 bar under the enables, over to the vdd strap in met1
+    set bar_y [expr {$e_bot - 0.275}]
+    foreach x [list [expr {$gate_a + $en_reach}] [expr {$gate_b - $en_reach}]] {
+        vwire li $x $e_mid $bar_y
     }
-    foreach x [list $en_gate $en_gate_r] {
-        vwire poly $x $s5_bottom [expr {$lane_d + 0.075}] $en_l
+    hwire li $bar_y [expr {$gate_a + $en_reach - 0.085}] [expr {$gate_b - $en_reach + 0.085}] 0.17
+    li_m1 $xc $bar_y
+    hwire m1 $bar_y $xc $vdd_x
+    m1_m3 $vdd_x $bar_y
+
+    # Restore pair sn | pre_n | pch_sn and pch_snb | pre_n | snb, gates down on pre_n.
+    # Two devices, so no diffusion joins sn and snb; each pch meets its own enable in
+    # li1 at the outer end.
+    set l $size(xrestore_l)
+    set r_top [expr {$e_bot - 0.55}]
+    set r_mid [expr {$r_top - $w_restore / 2}]
+    set r_bot [expr {$r_top - $w_restore}]
+    fet p xrestore_sn $gate_a $r_mid $w_restore $l 1 bottom
+    fet p xrestore_snb $gate_b $r_mid $w_restore $l 1 bottom
+    foreach x [list [expr {$gate_a - [reach $l]}] [expr {$gate_b + [reach $l]}]] {
+        vwire li $x $e_mid $r_mid
     }
-    rect poly $pch_l [expr {$lane_d - 0.165}] [expr {$en_gate_r + $en_l / 2}] [expr {$lane_d + 0.165}]
-    poly_pad $pch_l $lane_d v
-    li_m1 $pch_l $lane_d
-    hwire m1 $lane_d $sae_x $pch_l 0.14
-    m1_m2 $sae_x $lane_d
+    li_m2 $sn_x $r_mid
+    li_m2 $snb_x $r_mid
 
-    # vdd rail
-    set rail_d [expr {$lane_d - 0.45}]
-    hwire m1 $rail_d 0 $width
-    tap n [expr {$en_vdd + 0.03}] $rail_d
-    vwire li $en_vdd $s5_mid $rail_d
-    m1_m3 $cell(array,vdd_x) $rail_d
+    # pre_n down from the precharge between the sense node tracks
+    set pre_y [expr {$r_bot - $pad_gap(p)}]
+    hwire li $pre_y [expr {$gate_a - 0.165}] [expr {$gate_b + 0.165}] 0.17
+    li_m2 $xc $pre_y
+    m1_m2 $xc $cell(precharge,pad_y)
+    vwire m2 $xc $cell(precharge,pad_y) $pre_y 0.14
 
-    # Latch PMOS over latch NMOS, sn | snb gate | vdd or tail | sn gate | snb
-    set lp_l $size(xlatch_p_l)
-    set ln_l $size(xlatch_n_l)
-    set latch_l [expr {max($lp_l, $ln_l)}]
-    set gate_l [expr {$xc - 0.145 - $latch_l / 2}]
-    set gate_r [expr {$xc + 0.145 + $latch_l / 2}]
-    set s6_top [expr {$rail_d - 0.44}]
-    set s6_bottom [expr {$s6_top - $size(xlatch_p_w)}]
-    set bar_up [expr {$s6_bottom - 0.325}]
-    set bar_low [expr {$bar_up - 0.44}]
-    set s7_top [expr {$bar_low - 0.28}]
-    set s7_bottom [expr {$s7_top - $size(xlatch_n_w)}]
+    # Well over the PMOS rows
+    rect nwell -0.05 [expr {$r_bot - 0.5}] [expr {$width + 0.05}] [expr {$y0 + 0.4}]
 
-    # Every contact sits next to its gate, so the sn, snb and tail junctions are no
-    # larger than drawn in the schematic. li1 fills across to the sn and snb columns.
-    set p_in [expr {$gate_l - $lp_l / 2 - 0.145}]
-    set n_in [expr {$gate_l - $ln_l / 2 - 0.145}]
-    strip p $s6_bottom $size(xlatch_p_w) [list [list c $p_in] [list g $gate_l $lp_l] [list c $xc] \
-        [list g $gate_r $lp_l] [list c [expr {$width - $p_in}]]]
-    strip n $s7_bottom $size(xlatch_n_w) [list [list c $n_in] [list g $gate_l $ln_l] [list c $xc] \
-        [list g $gate_r $ln_l] [list c [expr {$width - $n_in}]]]
-    foreach {bottom w x} [list $s6_bottom $size(xlatch_p_w) $p_in $s7_bottom $size(xlatch_n_w) $n_in] {
-        set reach [expr {int(floor(max(0, $w / 2 - 0.185) / 0.34 + 1e-6)) * 0.34 + 0.165}]
-        set mid [expr {$bottom + $w / 2}]
-        rect li [expr {$sn - 0.085}] [expr {$mid - $reach}] [expr {$x + 0.085}] [expr {$mid + $reach}]
-        rect li [expr {$width - $x - 0.085}] [expr {$mid - $reach}] [expr {$snb + 0.085}] [expr {$mid + $reach}]
-    }
-    vwire li $xc [expr {($s6_top + $s6_bottom) / 2}] $rail_d
-    rect nwell -0.05 [expr {$s6_bottom - 0.2}] [expr {$width + 0.05}] [expr {$y0 + 0.4}]
-
-    # Cross-coupling: the sn bar to the right gate low, the snb bar to the left gate high
-    vwire poly $gate_l $s6_bottom $bar_up $lp_l
-    vwire poly $gate_l $bar_up $s7_top $ln_l
-    vwire poly $gate_r $s6_bottom $bar_low $lp_l
-    vwire poly $gate_r $bar_low $s7_top $ln_l
-    poly_pad $gate_l $bar_up v
-    poly_pad $gate_r $bar_low v
-    hwire li $bar_up $gate_l $snb 0.17
-    hwire li $bar_low $sn $gate_r 0.17
-
-    # Tail in two halves, vss | sae | tail | sae | vss, sharing the latch's tail column
+    # Tail at the left. A gate contact of its own would crowd the pre_n pads above it,
+    # so a poly strap down the middle, clear of every device and both lanes, brings sae
+    # from the sense pair's pad to its gate just over its diffusion. 0.6 um under the
+    # pre_n lane keeps the strap 0.21 um off those pads.
+    set tail_w $size(xtail_w)
     set tail_l $size(xtail_l)
-    set tail_w [expr {$size(xtail_w) / 2}]
-    set tail_step [expr {0.145 + $tail_l / 2}]
-    set tail_gates [list [expr {$xc - $tail_step}] [expr {$xc + $tail_step}]]
-    set tail_vss [list [expr {$xc - 2 * $tail_step}] [expr {$xc + 2 * $tail_step}]]
-    set s8_top [expr {$s7_bottom - 0.47}]
-    set s8_bottom [expr {$s8_top - $tail_w}]
-    set s8_mid [expr {($s8_top + $s8_bottom) / 2}]
-    set lane_e [expr {$s8_bottom - 0.275}]
-    strip n $s8_bottom $tail_w [list [list c [lindex $tail_vss 0]] [list g [lindex $tail_gates 0] $tail_l] \
-        [list c $xc] [list g [lindex $tail_gates 1] $tail_l] [list c [lindex $tail_vss 1]]]
-    vwire li $xc [expr {($s7_top + $s7_bottom) / 2}] $s8_mid
-    foreach x $tail_gates {
-        vwire poly $x $s8_bottom [expr {$lane_e + 0.075}] $tail_l
-    }
-    rect poly [expr {[lindex $tail_gates 0] - $tail_l / 2}] [expr {$lane_e - 0.165}] \
-        [expr {[lindex $tail_gates 1] + $tail_l / 2}] [expr {$lane_e + 0.165}]
-    poly_pad $xc $lane_e v
-    li_m1 $xc $lane_e
-    hwire m1 $lane_e $sae_x $xc 0.14
-    m1_m2 $sae_x $lane_e
+    set tail_gate [expr {$bl + [reach $tail_l]}]
+    set t_top [expr {$pre_y - 0.6}]
+    set t_mid [expr {$t_top - $tail_w / 2}]
+    set t_bot [expr {$t_top - $tail_w}]
+    device nfet_01v8 xtail $tail_gate $t_mid w $tail_w l $tail_l nf 1 topc 0 botc 0 \
+        viasrc 0 viadrn 0 viagate 0
+    set strap_y [expr {$t_top + 0.15}]
+    rect poly [expr {$gate_a + 0.165}] [expr {$lane_b - 0.075}] [expr {$xc + 0.075}] [expr {$lane_b + 0.075}]
+    rect poly [expr {$xc - 0.075}] [expr {$strap_y - 0.075}] [expr {$xc + 0.075}] $lane_b
+    rect poly [expr {$tail_gate - $tail_l / 2}] [expr {$strap_y - 0.075}] $xc [expr {$strap_y + 0.075}]
 
-    # vss rail
-    set rail_c [expr {$lane_e - 0.45}]
-    hwire m1 $rail_c 0 $width
-    tap p [lindex $tail_vss 1] $rail_c
-    foreach x $tail_vss {
-        vwire li $x $s8_mid $rail_c
-    }
-    li_m1 [lindex $tail_vss 0] $rail_c
-    m1_m3 $cell(array,vss_x) $rail_c
+    # Tail vss on a substrate tap, tail over to the latch in met1
+    set tail_x [expr {$tail_gate + [reach $tail_l]}]
+    set vss_y [expr {$t_bot - 0.45}]
+    vwire li $bl $t_mid $vss_y
+    tap p $bl $vss_y
+    m1_m3 $vss_x $vss_y
+    set tail_y [expr {$t_bot + 0.2}]
+    li_m1 $tail_x $tail_y
+    hwire m1 $tail_y $tail_x $xc
 
-    # sae down the left in met2, ending at the tail
-    vwire m2 $sae_x $lane_b $lane_e 0.14
+    # Latch NMOS sn | snb | tail | sn | snb, l = 0.3 with gate contacts both ways
+    set ln_w $size(xlatch_n_w)
+    set ln_l $size(xlatch_n_l)
+    set ln_pitch [expr {$ln_l + 0.29}]
+    set n_top [expr {$vss_y - 0.465}]
+    set n_mid [expr {$n_top - $ln_w / 2}]
+    set n_bot [expr {$n_top - $ln_w}]
+    fet n xlatch_n $xc $n_mid $ln_w $ln_l 2 both
+    set n_sn [expr {$xc - $ln_pitch}]
+    set n_snb [expr {$xc + $ln_pitch}]
+    set n_gate_sn [expr {$xc + $ln_pitch / 2}]
+    set n_via [expr {$n_top - 0.2}]
+    vwire m1 $xc $tail_y $n_via 0.26
+    li_m1 $xc $n_via
+    li_m2 $n_sn $n_mid
+    li_m2 $n_snb $n_mid
+
+    # Latch PMOS sn | snb | vdd | sn | snb, gates joined to the NMOS across the well edge
+    set lp_w $size(xlatch_p_w)
+    set lp_l $size(xlatch_p_l)
+    set p_top [expr {$n_bot - 1.0}]
+    set p_mid [expr {$p_top - $lp_w / 2}]
+    set p_bot [expr {$p_top - $lp_w}]
+    fet p xlatch_p $xc $p_mid $lp_w $lp_l 2 both
+    set p_sn [expr {$xc - $finger}]
+    set p_snb [expr {$xc + $finger}]
+    set p_gate_snb [expr {$xc - $finger / 2}]
+    set p_gate_sn [expr {$xc + $finger / 2}]
+    rect poly [expr {$p_gate_snb - $lp_l / 2}] [expr {$p_top + 0.12}] [expr {$p_gate_snb + $lp_l / 2}] [expr {$n_bot - 0.3}]
+    rect poly [expr {$n_gate_sn - 0.165}] [expr {$p_top + 0.3}] [expr {$p_gate_sn + 0.165}] [expr {$n_bot - 0.3}]
+    set p_pad_top [expr {$p_top + $pad_gap(p)}]
+    set p_pad_bot [expr {$p_bot - $pad_gap(p)}]
+    vwire li $p_gate_sn $p_pad_top [expr {$n_bot - $pad_gap(n)}]
+    hwire li $p_pad_top [expr {$p_sn - 0.085}] $p_gate_sn 0.17
+    vwire li $p_sn $p_mid $p_pad_top
+    hwire li $p_pad_bot $p_gate_snb [expr {$p_snb + 0.085}] 0.17
+    vwire li $p_snb $p_mid $p_pad_bot
+    li_m2 $p_sn $p_mid
+    li_m2 $p_snb $p_mid
+    li_m1 $xc $p_mid
+
+    # vdd rail under the latch
+    set rail_d [expr {$p_bot - 0.8}]
+    hwire m1 $rail_d 0 $width
+    tap n 0.6 $rail_d
+    vwire m1 $xc $p_mid $rail_d 0.26
+    m1_m3 $vdd_x $rail_d
+    rect nwell -0.05 [expr {$rail_d - 0.35}] [expr {$width + 0.05}] [expr {$p_top + 0.3}]
+
+    # sn and snb tracks
+    foreach track [list $sn_x $snb_x] {
+        vwire m2 $track $w_mid $rail_d 0.14
+    }
 
     # Supplies in met3, vss from the write driver's centre strap
-    set vss_x $cell(array,vss_x)
-    set vdd_x $cell(array,vdd_x)
     lassign $cell(write,vss_via) via_x via_y
     m1_m3 $via_x $via_y
-    hwire m3 $via_y $vss_x $via_x 0.34
-    m1_m3 $vdd_x $y0
-    vwire m3 $vss_x [expr {$via_y + 0.17}] $rail_c 0.34
-    vwire m3 $vdd_x $y0 $rail_d 0.34
-
-    # sn and snb down the column, stepping out round the pre_n pads
-    set jog_top [expr {$lane_c + 0.51}]
-    set jog_bottom [expr {$lane_c - 0.51}]
-    li_detour $sn $s1_mid $rail_c 0.28 $jog_top $jog_bottom
-    li_detour $snb $s2_mid $rail_c [expr {$width - 0.28}] $jog_top $jog_bottom
+    hwire m3 $via_y [expr {$vss_x - 0.17}] $via_x 0.34
+    vwire m3 $vss_x [expr {$via_y + 0.17}] $rail_d 0.34
+    m1_m3 $cell(array,vdd_x) $y0
+    hwire m3 $y0 $cell(array,vdd_x) [expr {$vdd_x + 0.17}] 0.34
+    vwire m3 $vdd_x [expr {$y0 + 0.17}] [expr {$rail_d - 0.17}] 0.34
 
     set cell(sense,top) $y0
-    foreach name {lane_a lane_b lane_c lane_d lane_e rail_c rail_d s1_mid} {
+    set cell(sense,lane_c) $pre_y
+    foreach name {lane_a lane_b rail_d s_mid sn_x snb_x} {
         set cell(sense,$name) [set $name]
     }
-    set cell(sense,sn) $sn
-    set cell(sense,snb) $snb
 }
 
-# One row of the output logic between two rails, the strip on the TOP rail's side of
-# type TYPE (n under a vss rail, p under a vdd rail). GATES is a list of {x lane}
-# with pad lane 1 to LANES; ITEMS_N and ITEMS_P are the strips' items without the
-# gates. Returns the lane and strip heights, and leaves the bottom rail's height in
-# the dict too.
-proc logic_row {top type wn wp gates items_n items_p {lanes 3}} {
-    global size cell
-    set width $cell(bitcell,width)
-    set w_a [expr {$type eq "n" ? $wn : $wp}]
-    set w_b [expr {$type eq "n" ? $wp : $wn}]
-    set a_top [expr {$top - 0.45}]
-    set a_bottom [expr {$a_top - $w_a}]
-    set lane1 [expr {$a_bottom - 0.32}]
-    set lane2 [expr {$lanes > 1 ? $lane1 - 0.54 : $lane1}]
-    set lane3 [expr {$lanes > 2 ? $lane2 - 0.5 : $lane2}]
-    set b_top [expr {$lane3 - 0.32}]
-    set b_bottom [expr {$b_top - $w_b}]
-    set bottom [expr {$b_bottom - 0.45}]
-    if {$type eq "n"} {
-        set n_bottom $a_bottom
-        set p_bottom $b_bottom
-    } else {
-        set n_bottom $b_bottom
-        set p_bottom $a_bottom
-    }
-
-    set gate_items_n {}
-    set gate_items_p {}
-    foreach gate $gates {
-        lassign $gate x lane
-        lappend gate_items_n [list g $x $size(gate_nl)]
-        lappend gate_items_p [list g $x $size(gate_pl)]
-    }
-    set sort {apply {{a b} {expr {[lindex $a 1] < [lindex $b 1] ? -1 : 1}}}}
-    strip n $n_bottom $wn [lsort -command $sort [concat $items_n $gate_items_n]]
-    strip p $p_bottom $wp [lsort -command $sort [concat $items_p $gate_items_p]]
-
-    # Gates across the gap, changing length under their pads
-    set l_a [expr {$type eq "n" ? $size(gate_nl) : $size(gate_pl)}]
-    set l_b [expr {$type eq "n" ? $size(gate_pl) : $size(gate_nl)}]
-    foreach gate $gates {
-        lassign $gate x lane
-        set pad_y [expr {$lane == 1 ? $lane1 : $lane == 2 ? $lane2 : $lane3}]
-        vwire poly $x $a_bottom $pad_y $l_a
-        vwire poly $x $pad_y $b_top $l_b
-        poly_pad $x $pad_y v
-    }
-
-    # Well over the p strip, its edge in the gap
-    if {$type eq "n"} {
-        rect nwell -0.05 [expr {$bottom - 0.6}] [expr {$width + 0.05}] [expr {$b_top + 0.3}]
-    } else {
-        rect nwell -0.05 [expr {$a_bottom - 0.3}] [expr {$width + 0.05}] [expr {$top + 0.6}]
-    }
-    hwire m1 $bottom 0 $width
-
-    dict create lane1 $lane1 lane2 $lane2 lane3 $lane3 bottom $bottom \
-        a_mid [expr {($a_top + $a_bottom) / 2}] b_mid [expr {($b_top + $b_bottom) / 2}] \
-        n_mid [expr {$n_bottom + $wn / 2}] p_mid [expr {$p_bottom + $wp / 2}]
+# Turn a placed device upside down about its own centre, so its alternating gate
+# contacts swap sides
+proc flip {name} {
+    select cell $name
+    upsidedown
+    select clear
 }
 
-# li1 from a contact column at X to the rail at Y, with a tap of TYPE there
-proc to_rail {x from y {tap_type ""}} {
-    vwire li $x $from $y
-    if {$tap_type ne ""} {
-        tap $tap_type $x $y
-    } else {
-        li_m1 $x $y
-    }
-}
-
-# Output logic: the NAND2 and NAND3 output latch, set and reset straight from the
-# sense nodes, then the dout buffer, one gate to a row. Signals between rows ride
-# met2 tracks at the left, centre and right of the column, clear of the supply vias
-# on the rails.
+# Output logic under the latch: the NAND2 over the NAND3, then the dout buffer.
+# Gate lines run straight from each NMOS to its PMOS, in poly where the generator's
+# contacts face away. sn and snb land on the two NMOS inputs either side of the
+# vss strap between the gates, so both tracks end at about the same height.
 proc draw_sense_logic {} {
-    global size cell
+    global size cell finger
     set width $cell(bitcell,width)
     set xc [expr {$width / 2}]
-    set left $cell(bitcell,bit_l)
-    set right $cell(bitcell,bit_r)
-    set sn $cell(sense,sn)
-    set snb $cell(sense,snb)
-    set vss_x $cell(array,vss_x)
-    set vdd_x $cell(array,vdd_x)
-    set rail $cell(sense,rail_c)
-    set d 0.235
-    set o 0.34
+    set top $cell(sense,rail_d)
+    set sn_x $cell(sense,sn_x)
+    set snb_x $cell(sense,snb_x)
+    set vss_x $cell(bitcell,bit_l)
+    set vdd_x $cell(bitcell,bit_r)
+    set nl $size(gate_nl)
+    set pl $size(gate_pl)
 
-    # sn over to the left track in li1 just under the vss rail. The NAND2 row sits
-    # 0.05 um lower than usual so the run clears its output contacts.
-    set sn_y [expr {$rail - 0.34}]
-    set sn_via [expr {$rail - 0.45}]
-    vwire li $sn $rail $sn_y
-    hwire li $sn_y [expr {$left - 0.085}] [expr {$sn + 0.085}] 0.17
-    vwire li $left $sn_y $sn_via
-    li_m2 $left $sn_via
-    set top [expr {$rail - 0.05}]
-
-    # Output latch rows: y | a | b | vss under y | a | vdd | b | y
-    # The far contact sits 0.335 from b, so it lands on the row's supply tap.
-    set xa [expr {$xc - 0.29}]
-    set xb [expr {$xa + 0.48}]
-    set y_x [expr {$xa - $o}]
-    set vdd_mid [expr {$xa + 0.24}]
-    set end_x [expr {$xb + 0.335}]
-    set nand_n [list [list c $y_x] [list c $end_x]]
-    set nand_p [list [list c $y_x] [list c $vdd_mid] [list c $end_x]]
-
-    # Output latch, NAND2 for q
-    set row [logic_row $top n $size(xlatch_q_wn) $size(xlatch_q_wp) [list [list $xa 2] [list $xb 1]] $nand_n $nand_p]
-    dict with row {
-        vwire li $y_x $a_mid $b_mid
-        vwire li $snb $rail $lane1
-        hwire li $lane1 [expr {$xb - 0.085}] [expr {$snb + 0.085}] 0.17
-        li_m1 $xa $lane2
-        hwire m1 $lane2 $xa $right 0.14
-        m1_m2 $right $lane2
-        set qb_top $lane2
-        li_m1 $y_x $lane3
-        hwire m1 $lane3 $y_x $xc 0.14
-        m1_m2 $xc $lane3
-        set q_top $lane3
-        li_m1 $y_x $p_mid
-        li_m1 $end_x $p_mid
-        hwire m1 $p_mid $y_x $end_x 0.14
-        to_rail $end_x $n_mid $rail
-        to_rail $vdd_mid $p_mid $bottom n
-        m1_m3 $vdd_x $bottom
-        set top $bottom
+    # NAND2 for q: vdd | snb | q | qb | vdd over vss | snb | stack | qb | q
+    set x2 [expr {$vdd_x - $finger}]
+    set b2 [expr {$x2 - $finger / 2}]
+    set a2 [expr {$x2 + $finger / 2}]
+    set left2 [expr {$x2 - $finger}]
+    set wp $size(xlatch_q_wp)
+    set wn $size(xlatch_q_wn)
+    set p2_top [expr {$top - 0.55}]
+    set p2_mid [expr {$p2_top - $wp / 2}]
+    set p2_bot [expr {$p2_top - $wp}]
+    fet p xlatch_q_p $x2 $p2_mid $wp $pl 2 both
+    flip xlatch_q_p
+    set n2_top [expr {$p2_bot - 0.94}]
+    set n2_mid [expr {$n2_top - $wn / 2}]
+    set n2_bot [expr {$n2_top - $wn}]
+    fet n xlatch_q_n $x2 $n2_mid $wn $nl 2 both
+    rect poly [expr {$b2 - $nl / 2}] [expr {$n2_top + 0.1}] [expr {$b2 + $nl / 2}] [expr {$p2_bot - 0.1}]
+    set a_top [expr {$p2_bot - 0.32}]
+    set a_bot [expr {$n2_top + 0.275}]
+    rect poly [expr {$a2 - 0.165}] [expr {$a_bot}] [expr {$a2 + 0.165}] $a_top
+    vwire li $a2 $a_bot $a_top
+    foreach x [list $left2 $vdd_x] {
+        li_m1 $x $p2_mid
+        vwire m1 $x $p2_mid $top 0.14
     }
+    set q_x [expr {$x2 + 0.08}]
+    li_m1 $x2 $p2_mid
+    vwire m1 $q_x $p2_mid $n2_mid 0.14
+    hwire m1 $n2_mid $q_x $vdd_x
+    li_m1 $vdd_x $n2_mid
 
-    # NAND3 for qb, sn on c and rst_n on b: vss | c | b | a | y under
-    # vdd | c | y | b | vdd | a | y, its output on the right next to the qb track
-    set xa3 [expr {$width - $xa}]
-    set xb3 [expr {$xa3 - 0.48}]
-    set xc3 [expr {$xb3 - 0.48}]
-    set y3_x [expr {$xa3 + $o}]
-    set vdd_a [expr {$xa3 - 0.24}]
-    set y_mid [expr {$xb3 - 0.24}]
-    set end3 [expr {$xc3 - $d}]
-    set row [logic_row $top p $size(xlatch_qb_wn) $size(xlatch_qb_wp) \
-        [list [list $xa3 2] [list $xb3 1] [list $xc3 2]] \
-        [list [list c $y3_x] [list c $end3]] \
-        [list [list c $y3_x] [list c $vdd_a] [list c $y_mid] [list c $end3]]]
-    dict with row {
-        vwire li $y3_x $a_mid $b_mid
-        li_m1 $xa3 $lane2
-        hwire m1 $lane2 $xc $xa3 0.14
-        m1_m2 $xc $lane2
-        vwire m2 $xc $q_top $lane2 0.14
-        li_m1 $xc3 $lane2
-        hwire m1 $lane2 $left $xc3
-        m1_m2 $left $lane2
-        vwire m2 $left $sn_via $lane2 0.14
+    # qb on to the NAND2's a gate, met2 down the right edge
+    set qb_y $a_top
+    hwire li $qb_y [expr {$a2 - 0.085}] [expr {$vdd_x + 0.085}] 0.17
+    li_m2 $vdd_x $qb_y
 
-        # The rst_n port keeps its place over the c gate and runs over to b.
-        rect m1 [expr {$xc3 - 0.17}] [expr {$lane1 - 0.13}] [expr {$xc3 + 0.17}] [expr {$lane1 + 0.13}]
-        li_m1 $xb3 $lane1
-        hwire m1 $lane1 $xc3 $xb3 0.14
-        set rst_n_y $lane1
-        set rst_n_x $xc3
-        li_m1 $y3_x $lane3
-        hwire m1 $lane3 $y3_x $right
-        m1_m2 $right $lane3
-        li_m1 $y3_x $p_mid
-        li_m1 $y_mid $p_mid
-        hwire m1 $p_mid $y3_x $y_mid 0.14
-        # vdd_a reaches the rail on the tap li1 of the row above.
-        vwire li $vdd_a $p_mid $top
-        to_rail $end3 $p_mid $top
-        to_rail $end3 $n_mid $bottom p
-        m1_m3 $vss_x $bottom
-        set qb_bottom $lane3
-        set top $bottom
+    # snb on the NAND2's stack input, its track moved over the gate line
+    set b_y [expr {$n2_bot - 0.275}]
+    set snb_via [expr {$b2 + 0.16}]
+    hwire m2 $top [expr {$b2 - 0.07}] [expr {$snb_x + 0.07}] 0.14
+    vwire m2 $b2 $top $b_y 0.14
+    hwire li $b_y $b2 [expr {$snb_via + 0.085}] 0.17
+    li_m2 $snb_via $b_y
+    hwire m2 $b_y $b2 $snb_via 0.14
+
+    # NAND3 for qb: vss | sn | stack | rst_n | stack | q | qb over vdd | sn | qb | rst_n | vdd | q | qb
+    set x3 $xc
+    set c3 [expr {$x3 - $finger}]
+    set b3 $x3
+    set a3 [expr {$x3 + $finger}]
+    set wn3 $size(xlatch_qb_wn)
+    set wp3 $size(xlatch_qb_wp)
+    set n3_top [expr {$n2_bot - 1.09}]
+    set n3_mid [expr {$n3_top - $wn3 / 2}]
+    set n3_bot [expr {$n3_top - $wn3}]
+    fet n xlatch_qb_n $x3 $n3_mid $wn3 $nl 3 both
+    flip xlatch_qb_n
+    set in_y [expr {$n3_top + 0.275}]
+    set n3_vss [expr {$x3 - 1.5 * $finger}]
+    set n3_y [expr {$x3 + 1.5 * $finger}]
+
+    # q from the NAND2 output down the right to the NAND3's a gate
+    vwire li $vdd_x $n2_mid $in_y
+    hwire li $in_y [expr {$a3 - 0.165}] [expr {$vdd_x + 0.085}] 0.17
+
+    # sn on the NAND3's bottom input
+    set sn_via [expr {$c3 + 0.16}]
+    vwire m2 $sn_x $top $in_y 0.14
+    hwire li $in_y $c3 [expr {$sn_via + 0.085}] 0.17
+    li_m2 $sn_via $in_y
+    hwire m2 $in_y $sn_x $sn_via 0.14
+
+    # vss strap between the gates with its substrate tap
+    set strap_y [expr {$in_y + 0.47}]
+    set n2_vss [expr {$x2 - $finger}]
+    li_m1 $n2_vss $n2_mid
+    vwire m1 $n2_vss $n2_mid $strap_y 0.14
+    li_m1 $n3_vss $n3_mid
+    vwire m1 $n3_vss $n3_mid $strap_y 0.14
+    hwire m1 $strap_y [expr {$vss_x - 0.17}] [expr {$n2_vss + 0.07}] 0.34
+    tap p $vss_x $strap_y
+    m1_m3 $vss_x $strap_y
+
+    # NAND3 PMOS, the rst_n gates joined between the rows and sn and q carried in poly
+    set p3_top [expr {$n3_bot - 0.935}]
+    set p3_mid [expr {$p3_top - $wp3 / 2}]
+    set p3_bot [expr {$p3_top - $wp3}]
+    fet p xlatch_qb_p $x3 $p3_mid $wp3 $pl 3 both
+    foreach x [list $c3 $a3] {
+        rect poly [expr {$x - $nl / 2}] [expr {$p3_top + 0.1}] [expr {$x + $nl / 2}] [expr {$n3_bot - 0.1}]
     }
-    vwire m2 $right $qb_top $qb_bottom 0.14
+    set rst_y [expr {$n3_bot - 0.275}]
+    set pad_p3 [expr {$p3_top + 0.32}]
+    rect poly [expr {$b3 - 0.165}] $pad_p3 [expr {$b3 + 0.165}] $rst_y
+    vwire li $b3 $pad_p3 $rst_y
+    set rst_x 0.60
+    hwire li $rst_y [expr {$rst_x - 0.085}] $b3 0.17
+    li_m1 $rst_x $rst_y
 
-    # dout buffer
-    set g $xc
-    set row [logic_row $top n $size(xdout_wn) $size(xdout_wp) [list [list $g 1]] \
-        [list [list c [expr {$g - $o}]] [list c [expr {$g + $d}]]] \
-        [list [list c [expr {$g - $o}]] [list c [expr {$g + $d}]]]]
-    dict with row {
-        vwire li [expr {$g - $o}] $a_mid $b_mid
-        li_m1 $g $lane1
-        hwire m1 $lane1 $g $right 0.14
-        m1_m2 $right $lane1
-        vwire m2 $right $qb_bottom $lane1 0.14
-        li_m1 [expr {$g - $o}] $lane3
-        set dout_x [expr {$g - $o}]
-        set dout_y $lane3
-        to_rail [expr {$g + $d}] $a_mid $top
-        to_rail [expr {$g + $d}] $b_mid $bottom n
-        m1_m3 $vdd_x $bottom
-        set top $bottom
+    # qb from both NAND3 outputs, then met2 up to the NAND2 and down to the buffer
+    vwire li $n3_y $n3_mid $p3_mid
+    set p3_y [expr {$x3 - $finger / 2}]
+    li_m1 $p3_y $p3_mid
+    vwire m1 $p3_y $p3_mid $pad_p3 0.14
+    hwire m1 $pad_p3 $p3_y $n3_y
+    li_m2 $n3_y $pad_p3
+    hwire m2 $pad_p3 $n3_y $vdd_x 0.32
+
+    # vdd rail under the NAND3
+    set rail_e [expr {$p3_bot - 0.75}]
+    foreach x [list [expr {$x3 - 1.5 * $finger}] [expr {$x3 + $finger / 2}]] {
+        li_m1 $x $p3_mid
+        vwire m1 $x $p3_mid $rail_e 0.14
     }
+    hwire m1 $rail_e 0 $width 0.34
+    tap n 0.40 $rail_e
+    m1_m3 $xc $rail_e
 
-    vwire m3 $vss_x $cell(sense,rail_c) [expr {$top + 2.0}] 0.34
-    vwire m3 $vdd_x $cell(sense,rail_d) $top 0.34
+    # dout buffer, PMOS over NMOS with their gates joined between them
+    set g 1.15
+    set pi_w $size(xdout_wp)
+    set ni_w $size(xdout_wn)
+    set pi_top [expr {$rail_e - 0.45}]
+    set pi_mid [expr {$pi_top - $pi_w / 2}]
+    set pi_bot [expr {$pi_top - $pi_w}]
+    fet p xdout_p $g $pi_mid $pi_w $pl 1 bottom
+    set ni_top [expr {$pi_bot - 0.935}]
+    set ni_mid [expr {$ni_top - $ni_w / 2}]
+    set ni_bot [expr {$ni_top - $ni_w}]
+    fet n xdout_n $g $ni_mid $ni_w $nl 1 top
+    set in_top [expr {$pi_bot - 0.32}]
+    set in_bot [expr {$ni_top + 0.275}]
+    rect poly [expr {$g - 0.165}] $in_bot [expr {$g + 0.165}] $in_top
+    vwire li $g $in_bot $in_top
+    set buf_y [expr {($in_top + $in_bot) / 2}]
+    hwire li $buf_y $g [expr {$vdd_x + 0.085}] 0.17
+    li_m2 $vdd_x $buf_y
+    vwire m2 $vdd_x $qb_y $buf_y 0.14
 
-    set cell(sense,bottom) $top
-    set cell(sense,rst_n) [list $rst_n_x $rst_n_y]
-    set cell(sense,dout) [list $dout_x $dout_y]
+    # dout across in met1, vdd up to the rail
+    set pi_out [expr {$g - [reach $pl]}]
+    set ni_out [expr {$g - [reach $nl]}]
+    li_m1 $pi_out $pi_mid
+    li_m1 $ni_out $ni_mid
+    rect m1 [expr {$ni_out - 0.07}] $ni_mid [expr {$ni_out + 0.07}] $pi_mid
+    set pi_vdd [expr {$g + [reach $pl]}]
+    vwire li $pi_vdd $pi_mid [expr {$rail_e + 0.085}]
+    square mcon $pi_vdd $rail_e 0.17
+
+    # vss rail at the bottom
+    set ni_vss [expr {$g + [reach $nl]}]
+    set rail_f [expr {$ni_bot - 0.45}]
+    vwire li $ni_vss $ni_mid $rail_f
+    hwire m1 $rail_f 0 $width
+    tap p $ni_vss $rail_f
+    m1_m3 $vss_x $rail_f
+
+    # Wells, and the supply straps on down in met3
+    rect nwell -0.05 [expr {$p2_bot - 0.45}] [expr {$width + 0.05}] $top
+    rect nwell -0.05 [expr {$pi_bot - 0.45}] [expr {$width + 0.05}] [expr {$p3_top + 0.4}]
+    vwire m3 $vss_x $cell(sense,rail_d) [expr {$rail_f - 0.17}] 0.34
+    hwire m3 $top [expr {$xc - 0.17}] $vdd_x 0.34
+    vwire m3 $xc [expr {$top + 0.17}] [expr {$rail_e - 0.17}] 0.34
+
+    set cell(sense,bottom) $rail_f
+    set cell(sense,rst_n) [list $rst_x $rst_y]
+    set cell(sense,dout) [list $ni_out $ni_mid]
 }
 
 proc sense_ports {} {
@@ -982,7 +882,7 @@ proc sense_ports {} {
     set width $cell(bitcell,width)
     set bl $cell(bitcell,bit_l)
     set blb $cell(bitcell,bit_r)
-    set mid $cell(sense,s1_mid)
+    set mid $cell(sense,s_mid)
     port_label bl m2 [expr {$bl - 0.13}] [expr {$mid - 0.16}] [expr {$bl + 0.13}] [expr {$mid + 0.16}] 1
     port_label blb m2 [expr {$blb - 0.13}] [expr {$mid - 0.16}] [expr {$blb + 0.13}] [expr {$mid + 0.16}] 2
     set index 3
@@ -992,8 +892,8 @@ proc sense_ports {} {
         port_label $name m1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.1}] $index
         incr index
     }
-    port_label vdd m1 0 [expr {$cell(sense,bottom) - 0.13}] $width [expr {$cell(sense,bottom) + 0.13}] 8
-    port_label vss m1 0 [expr {$cell(sense,rail_c) - 0.13}] $width [expr {$cell(sense,rail_c) + 0.13}] 9
+    port_label vdd m1 0 [expr {$cell(sense,rail_d) - 0.13}] $width [expr {$cell(sense,rail_d) + 0.13}] 8
+    port_label vss m1 0 [expr {$cell(sense,bottom) - 0.13}] $width [expr {$cell(sense,bottom) + 0.13}] 9
 }
 
 # getcell puts a cell's bounding box at the box, so each block carries a fixed one

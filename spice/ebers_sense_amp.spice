@@ -30,17 +30,18 @@ xlatch_n_snb snb sn  tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.1
 xlatch_p_sn  sn  snb vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_p_snb snb sn  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, 1.0 um in two halves keeps sae light, and dout still settles 0.65 ns after sae at ss
-xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.2 as=0.29 pd=2.1 ps=2.58
+* tail, 1.0 um in one device keeps sae light
+xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output latch, set by snb low and reset by sn low, rst_n forces dout to 0
 * The sense nodes drive it directly. Only the falling bit line's node can drop, so the
 * latch takes the right value as the node follows its bit line and the sense latch
-* confirms it. Each sense node drives the bottom NMOS of its stack, 1.26/0.42 um on
-* both sides. On the top input the gate load followed the latch's stored state and
-* gave the sense latch a 39 mV systematic offset at ss.
-xlatch_q  qb snb q          vdd vss ebers_nand2 wn=1.26 wp=0.42
-xlatch_qb q rst_n sn qb     vdd vss ebers_nand3 wn=1.26 wp=0.42
+* confirms it. Each sense node drives the bottom NMOS of its stack, 0.84/0.42 um on
+* both sides, no wider because that gate charges with the node on every read. On the
+* top input the gate load followed the latch's stored state and gave the sense latch
+* a 39 mV systematic offset at ss.
+xlatch_q  qb snb q          vdd vss ebers_nand2 wn=0.84 wp=0.42
+xlatch_qb q rst_n sn qb     vdd vss ebers_nand3 wn=0.84 wp=0.42
 
 * output buffer, drives a flop input, 10 fF of wire and about 5 fF of run to the pin
 xdout qb dout vdd vss ebers_inv wn=0.6 wp=1.2

@@ -37,6 +37,10 @@ netlists.
           dout[15:0]
 ```
 
+## Main results
+
+@@MAIN_RESULTS@@
+
 ## Operation
 
 Between accesses the bit lines and the replica bit line are precharged and every wordline is low.
@@ -71,6 +75,10 @@ corner and temperature.
 | Pull-down | 0.84/0.15 |
 | Pass gate | 0.46/0.15 |
 | Pull-up | 0.42/0.18 |
+
+The cell tiles at 2.54 um along the wordline and 3.42 um along the bit line, 8.69 um2 a cell,
+with rows mirrored in pairs. Its bounding box with the n-well overhang is 10.3 um2, which is the
+figure the column's configuration reports as `ebers_bitcell.area_um2`.
 
 The column is drawn by `layout/ebers_column.tcl` in Magic at the cell's 2.54 um pitch: 16 cells,
 mirrored in pairs about their supply rails, then precharge and equalize, write driver and sense
@@ -139,7 +147,7 @@ line:
 
 | Stage | From, to | Block run |
 |---|---|---|
-| `clock_ns` | clock pin to `wl_en`, the slower of the two toggle directions | clock buffer and controller, loaded by the decoder and control driver |
+| `clock_ns` | clock pin to `wl_en`, the slower of the two toggle directions | routed controller with its clock root, loaded by the decoder and control driver |
 | `decoder_ns` | `wl_en` to the dummy wordline `rwl` | decoder, loaded by the replica |
 | `replica_ns` | `rwl` to `rbl_done` | replica, driven by the decoder, loaded by the control driver |
 | `sense_enable_ns` | `rbl_done` to `sae` | control driver into 16 drawn columns |
@@ -183,16 +191,17 @@ must settle within the clock stage that the access budget leaves it (1.15 ns in 
 
 ## Results
 
-The macro testbenches simulate the drawn column as its extracted netlist (capacitance only), the
-controller and the testbench drivers as extracted kit cells, and the decoder, replica and control
-drivers as schematics with junction areas and wire loads at the kit's 0.19 fF/um. The bit-cell
-margins come from the schematic cell, as the specification asks. signoff reports the macro rows
-"on the schematic" because part of each netlist is still schematic. Figures marked "sign-off"
-come from the whole `bash .ci/run` on commit 765c05b in a fresh clone (`signoff run` of both
-configurations, SIGNOFF PASS on both, 60 minutes), at the worst corner of those each row
-covers. The others come from single runs of `signoff sim signoff/ebers.toml BENCH` with the
-options shown and `--samples 0`. The datasheet (`doc/datasheet.rst`) gives the same figures as
-minimum, typical and maximum for each mode.
+The macro testbenches simulate the column, decoder, replica and control drivers as their
+extracted netlists (capacitance only), the routed controller and the testbench drivers as
+extracted kit cells, and the joins between blocks as wire estimates at the kit's 0.19 fF/um
+(`cwire_*` in `spice/ebers_macro.spice`), so their figures are those of the extracted blocks
+and not yet of a drawn macro. The bit-cell margins and the sense amplifier's offset come from
+schematics, as the specification asks for the margins. Figures marked "sign-off" come from the
+whole `bash .ci/run` on commit @@CI_COMMIT@@ in a fresh clone with an empty HOME (`signoff run` of
+every configuration, @@CI_VERDICT@@), at the worst corner of those each row covers. The others
+come from single runs of `signoff sim signoff/ebers.toml BENCH` with the options shown and
+`--samples 0`. The datasheet (`doc/datasheet.rst`) gives the same figures as minimum, typical
+and maximum for each mode.
 
 | Figure | Limit | EBERS | Worst case | Run |
 |---|---|---|---|---|
