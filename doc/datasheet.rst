@@ -13,13 +13,14 @@ considerations in nanoscale SRAM", Sections II and III).
 
 Every figure below names the run that made it and what it simulated:
 
-- *CI* is the whole ``bash .ci/run`` on commit 765c05b in a fresh clone: ``signoff run`` of
-  ``signoff/ebers.toml`` and ``signoff/column.toml``.
+- *CI* is the whole ``bash .ci/run`` on commit 0e9b238 in a fresh clone with an empty HOME:
+  ``signoff run`` of every configuration in ``signoff/``.
 - *Extracted column* means the drawn column as its extracted netlist (capacitance only), with the
-  controller and testbench drivers as extracted kit cells and the decoder, replica and control
-  drivers as schematics with junction areas and estimated wires. Sign-off reports these rows "on
-  the schematic" because part of the netlist is schematic. The bit-cell margins come from the
-  schematic cell.
+  routed controller and the testbench drivers as extracted kit cells, the decoder, replica and
+  control drivers as their schematics (drawn and signed off on their own, but not yet extracted
+  in the macro), and the joins between blocks as estimated wires. Sign-off reports these rows
+  "on the schematic" because part of the netlist is schematic. The bit-cell margins and the
+  sense amplifier's offset come from schematics.
 - *Model* is the real-number model (``model/ebers_model.sv``) on stage values from block runs at
   the same corner, supply and mode.
 
@@ -96,9 +97,8 @@ Timing
              |<-- access time -->|
 
 Inputs are sampled at the rising edge and must be held for the hold time after it, because the
-controller's flops see the clock through the macro's own clock buffer and, for the data flops, a
-clock gate. At ss, 1.62 V and -40 C the data flops' clock arrives 0.54 ns after the pin (0.80 ns
-at 1.45 V). ``dout`` changes once in a read cycle, at the access time, and holds otherwise.
+controller's flops see the clock through its clock root and, for the data flops, a clock gate.
+In the flow's hold check at ``ss_n40C_1v44`` the data flops' clock arrives 1.16 ns after the pin. ``dout`` changes once in a read cycle, at the access time, and holds otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -184,56 +184,54 @@ mode, 1.45 V in low-voltage mode.
      - Unit
      - Run
    * - Access time
-     - 1.88
-     - 2.61
-     - 4.32
+     - 1.72
+     - 2.36
+     - 3.88
      - ns
      - CI, extracted column. Min ff, 85 C, 1.98 V. Max ss, -40 C, 1.62 V.
    * - Access time, model
      -
-     - 2.58
-     - 4.33
+     - 2.88
+     -
      - ns
-     - Model. Typ: ``make model-supply``, tt, 27 C, 1.8 V. Max: ``make model-corners``, ss,
-       -40 C, 1.62 V.
+     - Model bench in CI, tt, 27 C, 1.62 V (transistors 2.94 ns).
    * - Energy per read, worst legal sequence
-     - 5.06
-     - 6.84
-     - 8.68
+     - 4.62
+     - 5.96
+     - 7.56
      - pJ
      - CI, extracted column. Min sf, -40 C, 1.62 V. Max ff, 85 C, 1.98 V.
    * - Energy per write
-     - 4.93
-     - 6.53
-     - 8.56
+     - 4.96
+     - 6.63
+     - 8.62
      - pJ
      - CI, extracted column, the largest write of the read testbench. Min sf, -40 C, 1.62 V.
        Max ff, 85 C, 1.98 V.
    * - Standby leakage, clock stopped
      -
-     - 0.011
-     - 0.31
+     -
+     - 0.32
      - uA
-     - Typ: ``signoff sim`` of the standby testbench, tt, 27 C, 1.8 V. Max: CI, ff, 85 C,
-       1.98 V. Extracted column.
+     - CI, ff, 85 C, 1.98 V, extracted column. No typical run was made on this design.
    * - Read noise margin, mean over sigma
-     - 13.0
-     - 15.1
+     - @@RSNM@@
+     -
      -
      - sigma
-     - CI, 200 samples at 1.45 V. Min sf, 85 C. Typ tt, 85 C.
+     - CI, 200 samples at 1.45 V. Min @@RSNM_AT@@.
    * - Write margin, mean over sigma
-     - 8.14
-     - 11.4
+     - @@WM@@
+     -
      -
      - sigma
-     - CI, 200 samples at 1.45 V. Min fs, 85 C. Typ tt, 85 C.
+     - CI, 200 samples at 1.45 V. Min @@WM_AT@@.
    * - Sense amplifier offset, sigma
      -
-     - 14.2
-     - 14.2
+     -
+     - @@OFFSET@@
      - mV
-     - CI, 50 samples at each corner. Max tt.
+     - CI, 50 samples at each corner, schematic. Max @@OFFSET_AT@@.
 
 .. list-table::
    :header-rows: 1
@@ -246,37 +244,29 @@ mode, 1.45 V in low-voltage mode.
      - Unit
      - Run
    * - Access time
-     - 3.25
-     - 4.42
-     - 6.69
+     - 2.96
+     - 3.97
+     - 5.96
      - ns
      - CI at 1.45 V. Min ff, 85 C. Max ss, -40 C. Typ: model bench's transistor read, tt, 27 C.
    * - Access time, model
      -
-     - 4.42
-     - 6.74
-     - ns
-     - Model at 1.45 V. Typ: model bench in CI, tt, 27 C. Max: ``make model-corners``, ss,
-       -40 C.
-   * - Energy per read, worst legal sequence
-     - 4.01
+     - 3.93
      -
-     - 4.66
+     - ns
+     - Model bench in CI at 1.45 V, tt, 27 C.
+   * - Energy per read, worst legal sequence
+     - 3.67
+     -
+     - 4.00
      - pJ
      - CI at 1.45 V. Min sf, -40 C. Max fs, 85 C.
    * - Energy per write
-     - 3.89
+     - 3.91
      -
-     - 4.39
+     - 4.41
      - pJ
      - CI at 1.45 V, the largest write of the read testbench. Min sf, -40 C. Max fs, 85 C.
-   * - Standby leakage, clock stopped
-     -
-     - 0.013
-     - 0.22
-     - uA
-     - ``signoff sim`` of the standby testbench with ``lv_mode`` = 1, extracted column. Typ tt,
-       27 C, 1.55 V. Max ff, 85 C, 1.65 V.
 
 The margins are taken at 1.45 V, the lowest supply of either mode. Energy is
 taken from the macro's supply over the whole cycle of the far word read right after word 0 with
@@ -293,20 +283,32 @@ Area
    * - Part
      - Area
      - Run
-   * - Bit cell, drawn, bounding box
+   * - Bit cell, pitch 2.54 by 3.42 um
+     - 8.69 um2
+     - drawn cell
+   * - Bit cell, bounding box with the n-well overhang
      - 10.3 um2
      - CI, ``signoff/column.toml``
    * - Column (16 cells, precharge, write driver, sense amplifier), drawn
-     - 239 um2
+     - 230 um2
      - CI, ``signoff/column.toml``
-   * - Controller, ``sky130_fd_sc_hd`` cells
-     - 611 um2
-     - ``make controller``
-   * - 16 columns, sum
-     - 3,824 um2
-     -
+   * - Decoder with its dummy row, drawn, bounding box
+     - 7,424 um2
+     - CI, ``signoff/decoder.toml``
+   * - Replica, drawn
+     - 374 um2
+     - CI, ``signoff/replica.toml``
+   * - Control drivers, drawn
+     - 218 um2
+     - CI, ``signoff/control_driver.toml``
+   * - Controller, placed and routed, 40.64 by 38.08 um die
+     - 651 um2 of cells
+     - ``make controller``, the flow's final report
 
-The decoder, replica and control drivers are not drawn, so no macro outline is given.
+No macro outline is given yet. Laid out on paper in the plan's floorplan the blocks take about
+98 by 134 um (design review, "Joins on paper"), well over the 8,000 um2 the plan budgets for the
+drawn macro. The decoder's bounding box covers the array's top, where its dummy row runs, and
+most of its 52 um wide predecode.
 
 Bit cell
 --------
@@ -355,8 +357,10 @@ Access time against supply
 
 The model gives access time over the whole supply range in each mode at typical and at the slow
 corner (``make model-supply``, ``doc/sweeps/model_supply.csv``, plotted by ``make plot-access``).
-At tt the model agrees with the transistor read to 0.38% in run mode at 1.62 V and
-0.11% in low-voltage mode at 1.45 V (model bench, CI).
+The sweep and ``make model-corners`` ran on commit 765c05b, before the controller was routed and
+the column's periphery redrawn, and have not been rerun, so the model rows below that name them
+describe that design. At tt the model agrees with the transistor read to 2.0% in run mode
+at 1.62 V and 1.2% in low-voltage mode at 1.45 V (model bench, CI).
 
 .. image:: plots/access_supply.png
    :alt: Model access time against supply in each mode
@@ -364,11 +368,11 @@ At tt the model agrees with the transistor read to 0.38% in run mode at 1.62 V a
 Limits
 ------
 
-- The 3 ns stretch on the access time is not met: 4.32 ns at ss, -40 C, 1.62 V.
-- The read energy meets the 7 pJ limit at typical, but not the 6.3 pJ budget that the design
-  aimed at.
-- Only the column is drawn. The decoder, replica and control drivers are schematics with
-  estimated wire loads, and no macro layout, LVS or abstract exists.
+- The 3 ns stretch on the access time is not met: 3.88 ns at ss, -40 C, 1.62 V.
+- The decoder, replica and control drivers are drawn and pass DRC, LVS and their own rows, but
+  the macro's figures still simulate them as schematics. Extracted, they leave the bit lines and
+  the replica line unrestored at ss at the end of a write within the 4.5 ns minimum low time.
+  No macro layout, LVS or abstract exists yet.
 - Extraction gives capacitance only. The netlists hold no kit resistor or capacitor, so the
   sign-off's resistance and capacitance corners change nothing.
 - The one-strip property is held by the drawn layout (``make strip-check``), not by simulation.

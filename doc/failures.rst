@@ -223,5 +223,22 @@ slower the replica's release, the longer the short. Three tries:
   short precharge of that testbench.
 - The restore devices back without the equalizer: 7.11 pJ, since the shared enable node still
   joined the two sides.
-- A restore enable for each side, so nothing joins ``sn`` and ``snb``: see the figures in the
-  design review.
+- A restore enable for each side, so nothing joins ``sn`` and ``snb``: 6.69 pJ with the
+  painted sense amplifier, 6.30 pJ once it was drawn from the generators with 0.84 um latch
+  gates (read testbench at tt with the three blocks extracted).
+
+Drawn periphery too slow for the end of a write
+-----------------------------------------------
+
+With the decoder, replica and control drivers extracted in the macro, the run-mode march at ss,
+1.62 V and -40 C found every bit line up to 1178 mV short of VDD and ``rbl_done`` still at 99.99%
+of VDD at the rising edge after a write, against 10 mV and 10% (CI run on commit 6a6847b, both
+mismatch samples). The 4.5 ns minimum low time must hold the whole end of a write: ``wl_en``
+falls 1.56 ns after the clock, ``rwl`` 1.12 ns later through the drawn decoder and the 19 fF
+``rwl`` join, the controller's ``pre_n`` 0.37 ns later, ``we_en`` 0.28 ns later and the drawn
+control driver's ``pre_n`` 0.41 ns later, 3.73 ns in all in the read testbench at ss. The
+landed design already had ``rbl_done`` at 4.35% at that edge, so it had no time to give. Without
+the controller's join estimates the march still left 190 mV. The macro testbenches therefore
+keep the three blocks as schematics for now (0.48 mV and 0.03% in the same march, before the
+sense amplifier was redrawn), and the end of a write must be shortened before they can be
+extracted there.

@@ -55,16 +55,18 @@ build() {
         > "$run/ports.log" 2>&1 || { cat "$run/ports.log" >&2; fail "yosys cannot read the RTL"; }
     tclsh "$root/tools/ctrl_netlist.tcl" "$run/ebers_ctrl.json" "$run/ebers_ctrl.spice" "$run/ebers_ctrl_ports.json"
 
+}
+
+time_flow() {
     # Every kit cell of the routed netlist must be listed for extraction in the macro's
     # configuration, or signoff would simulate it from its schematic.
     local cell
+    [ -f "$run/ebers_ctrl.spice" ] || fail "no netlist $run/ebers_ctrl.spice"
     for cell in $(awk '/^x/ { print $NF }' "$run/ebers_ctrl.spice" | sort -u); do
         grep -q "^name = \"$cell\"" "$root/signoff/ebers.toml" \
             || fail "$cell is in the routed netlist but has no [[cell]] entry in signoff/ebers.toml"
     done
-}
 
-time_flow() {
     # Routing markers, from the report and the router's own count
     local drc_report=$reports/5_route_drc.rpt markers counted figures setup hold derate
     [ -f "$drc_report" ] || fail "no detailed-route report $drc_report"

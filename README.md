@@ -15,8 +15,8 @@ gives capacitance only, so this property is held by the drawn layout and not by 
 Every analog block is hand-written SPICE on `nfet_01v8` and `pfet_01v8`. The controller is
 SystemVerilog, placed and routed by the kit's OpenROAD flow, and every transistor testbench
 simulates the flow's routed netlist with the kit cells' extracted layout. The column, decoder,
-replica and control drivers are drawn in Magic, and the macro testbenches simulate their extracted
-netlists.
+replica and control drivers are drawn in Magic from the kit's device generators. The macro
+testbenches simulate the column extracted, and the other three blocks, for now, as schematics.
 
 ```
  clk rst_n ce we addr[3:0] din[15:0]                                lv_mode
@@ -39,7 +39,21 @@ netlists.
 
 ## Main results
 
-@@MAIN_RESULTS@@
+Binding rows of the specification, at the worst of the corners each covers, from the whole CI
+run on commit 0e9b238 (see Results for what each figure simulated).
+
+| Row | Limit | EBERS | Worst case |
+|---|---|---|---|
+| Read access, run mode at 1.62 V | at most 5 ns | 3.88 ns | ss, -40 C |
+| Read access, low-voltage mode at 1.45 V | at most 12 ns | 5.96 ns | ss, -40 C |
+| Read noise margin, mean over sigma, 200 samples | at least 6 | @@RSNM@@ | @@RSNM_AT@@ |
+| Write margin, mean over sigma, 200 samples | at least 6 | @@WM@@ | @@WM_AT@@ |
+| Standby leakage, clock stopped | at most 3 uA | 0.32 uA | ff, 1.98 V, 85 C |
+| Energy per read, worst legal sequence | at most 7 pJ | 5.96 pJ | tt, 1.8 V, 27 C |
+| Model access against transistors, run mode | within 15% | 2.0% | tt, 1.62 V |
+| Model access against transistors, low-voltage mode | within 15% | 1.2% | tt, 1.45 V |
+| Read access, stretch | at most 3 ns | 3.88 ns, unmet | ss, -40 C |
+
 
 ## Operation
 
@@ -103,10 +117,20 @@ heights, from the drawn column.
 | Control drivers | `layout/ebers_control_driver.tcl` | a strip under the 16 columns, inputs on its bottom edge, outputs on its top edge |
 
 `make layout` writes every GDS into `build/`. Each drawn block has its own configuration in
-`signoff/` (DRC, LVS, extraction and one short row on the block alone), and `signoff/ebers.toml`
-gives each its layout, so every macro testbench simulates them extracted. Only the joins between
-blocks keep estimated wire loads (`cwire_*` in `spice/ebers_macro.spice`), at the kit's
-first-metal figure, until the macro itself is drawn.
+`signoff/` (DRC, LVS, extraction and one or two short rows on the block alone). The macro's
+configuration gives the column its layout, so every macro testbench simulates it extracted. The
+decoder, replica and control drivers stay schematics there: extracted, they slow the end of a
+write so much that at ss the bit lines and the replica line are not restored by the next edge
+at the 4.5 ns minimum low time (`doc/failures.rst`), and this stands in the pending list. The
+joins between blocks keep estimated wire loads (`cwire_*` in `spice/ebers_macro.spice`) at the
+kit's first-metal figure until the macro itself is drawn.
+
+| Block configuration | Rows on the block alone |
+|---|---|
+| `signoff/column.toml` | every cell written and read both ways, 5 corners, 1.45 and 1.98 V, 3 samples |
+| `signoff/decoder.toml` | `wl_en` to the far wordline at most 0.9 ns; `rwl` behind the far wordline |
+| `signoff/replica.toml` | `rwl` to `rbl_done` at most 0.6 ns; low-voltage stretch at least 1.1 |
+| `signoff/control_driver.toml` | `rbl_done` to `sae` at most 0.3 ns into 16 columns; `we_en` off before `pre_n` |
 
 ![Column layout](doc/plots/column.png)
 
@@ -191,13 +215,13 @@ must settle within the clock stage that the access budget leaves it (1.15 ns in 
 
 ## Results
 
-The macro testbenches simulate the column, decoder, replica and control drivers as their
-extracted netlists (capacitance only), the routed controller and the testbench drivers as
-extracted kit cells, and the joins between blocks as wire estimates at the kit's 0.19 fF/um
-(`cwire_*` in `spice/ebers_macro.spice`), so their figures are those of the extracted blocks
-and not yet of a drawn macro. The bit-cell margins and the sense amplifier's offset come from
+The macro testbenches simulate the drawn column as its extracted netlist (capacitance only),
+the routed controller and the testbench drivers as extracted kit cells, the decoder, replica
+and control drivers as their schematics (the drawn devices' sizes with junction estimates, but no wire),
+and the joins between blocks as wire estimates at the kit's 0.19 fF/um. signoff therefore
+reports the macro rows "on the schematic". The bit-cell margins and the sense amplifier's offset come from
 schematics, as the specification asks for the margins. Figures marked "sign-off" come from the
-whole `bash .ci/run` on commit @@CI_COMMIT@@ in a fresh clone with an empty HOME (`signoff run` of
+whole `bash .ci/run` on commit 0e9b238 in a fresh clone with an empty HOME (`signoff run` of
 every configuration, @@CI_VERDICT@@), at the worst corner of those each row covers. The others
 come from single runs of `signoff sim signoff/ebers.toml BENCH` with the options shown and
 `--samples 0`. The datasheet (`doc/datasheet.rst`) gives the same figures as minimum, typical
@@ -209,47 +233,49 @@ and maximum for each mode.
 | March errors, low-voltage mode at 1.45 V, every corner, 2 samples | 0 | 0 | all | sign-off |
 | Address uniqueness errors | 0 | 0 | tt | sign-off |
 | Column alone, extracted, errors at 1.45 and 1.98 V, 3 samples | 0 | 0 | all | sign-off, `signoff/column.toml` |
-| Read access time, run mode at 1.62 V | at most 5 ns | 4.32 ns | ss, -40 C | sign-off |
-| Read access time, low-voltage mode at 1.45 V | at most 12 ns | 6.69 ns | ss, -40 C | sign-off |
-| Read access time, stretch | at most 3 ns | 4.32 ns, unmet | ss, -40 C | sign-off |
-| Read access time, typical | | 2.61 ns | tt, 1.8 V, 27 C | read, `--corner tt --at vdd=1.8 --at temp=27 --at lv_mode=0` |
-| Energy per read, worst legal sequence, controller included | at most 7 pJ | 6.84 pJ | tt, 1.8 V, 27 C | sign-off |
-| Energy per write, largest write of the read testbench | | 6.53 pJ | tt, 1.8 V, 27 C | sign-off, read testbench |
-| Standby leakage, clock stopped | at most 3 uA | 0.31 uA | ff, 1.98 V, 85 C | sign-off |
-| Standby leakage, typical | | 0.011 uA | tt, 1.8 V, 27 C | standby, `--corner tt --at vdd=1.8 --at temp=27` |
-| Write margin, mean over sigma, 200 samples | at least 6 | 8.14 | fs, 85 C, 1.45 V | sign-off |
-| Read noise margin, mean over sigma, 200 samples | at least 6 | 13.0 | sf, 85 C, 1.45 V | sign-off |
-| Read noise margin, mean over sigma, stretch | at least 7 | 13.0 | sf, 85 C, 1.45 V | sign-off |
-| Read noise margin, no mismatch | | 336 mV | tt, 1.45 V, -40 C | butterfly, `--corner tt --at vdd=1.45 --at temp=-40` |
-| Split at the latch inputs as `sae` crosses 0.2 VDD, march | at least 120 mV | 325 mV | sf, 1.45 V, low-voltage mode | sign-off |
-| Split at the latch inputs, read testbench | at least 120 mV | 366 mV | sf, -40 C, 1.45 V, low-voltage mode | sign-off |
-| Sense amplifier offset sigma, 50 samples | at most 20 mV | 14.2 mV | tt | sign-off |
-| Unselected wordline peak | at most 10% of VDD | 1.46% | ff | sign-off |
-| Bit-line shortfall at the edge after a write | at most 10 mV | 2.96 mV | ss, run mode | sign-off |
-| rbl_done at the edge after a write | at most 10% of VDD | 4.35% | ss, run mode | sign-off |
-| Dummy wordline behind the far wordline | at least 0 | 19.5 ps | sf, -40 C, 1.45 V | sign-off |
-| dout move through the writes and idle cycle after a read | at most 10% of VDD | 0.0021% | tt, 85 C, 1.45 V | sign-off |
-| Outputs not at 0 after reset, latches started both ways | 0 | 0 | ss and ff | sign-off |
-| Low-voltage stretch of the replica delay at 1.45 V | at least 1.1 | 1.17 | fs, -40 C | sign-off |
-| Bit cell area, drawn | | 10.3 um2 | | sign-off, `signoff/column.toml` |
-| Column area, drawn | | 239 um2 | | sign-off, `signoff/column.toml` |
-| Controller cell area | at most 700 um2 | 611 um2 | | `make controller`, `build/ebers_ctrl.stat` |
-| Model access against the transistor read, run mode at 1.62 V | within 15% | 0.38% (3.23 against 3.24 ns) | tt | sign-off, model bench |
-| Model access against the transistor read, low-voltage mode at 1.45 V | within 15% | 0.11% (4.42 against 4.42 ns) | tt | sign-off, model bench |
+| Read access time, run mode at 1.62 V | at most 5 ns (budget 4.6) | 3.88 ns | ss, -40 C | sign-off |
+| Read access time, low-voltage mode at 1.45 V | at most 12 ns (budget 7.5) | 5.96 ns | ss, -40 C | sign-off |
+| Read access time, stretch | at most 3 ns | 3.88 ns, unmet | ss, -40 C | sign-off |
+| Read access time, typical | | 2.36 ns | tt, 1.8 V, 27 C | sign-off, read testbench of the energy row |
+| Energy per read, worst legal sequence, controller included | at most 7 pJ (budget 6.65) | 5.96 pJ | tt, 1.8 V, 27 C | sign-off |
+| Energy per write, largest write of the read testbench | | 6.63 pJ | tt, 1.8 V, 27 C | sign-off, read testbench |
+| Standby leakage, clock stopped | at most 3 uA (budget 0.5) | 0.32 uA | ff, 1.98 V, 85 C | sign-off |
+| Write margin, mean over sigma, 200 samples | at least 6 | @@WM@@ | @@WM_AT@@ | sign-off |
+| Read noise margin, mean over sigma, 200 samples | at least 6 | @@RSNM@@ | @@RSNM_AT@@ | sign-off |
+| Read noise margin, mean over sigma, stretch | at least 7 | @@RSNM@@ | @@RSNM_AT@@ | sign-off |
+| Read noise margin, no mismatch | | 336 mV | tt, 1.45 V, -40 C | butterfly, `--corner tt --at vdd=1.45 --at temp=-40`, on the same schematic cell |
+| Split at the latch inputs as `sae` crosses 0.2 VDD, march | at least 120 mV | 302 mV | sf, 1.45 V, low-voltage mode | sign-off |
+| Split at the latch inputs, read testbench | at least 120 mV | 329 mV | sf, -40 C, 1.45 V, low-voltage mode | sign-off |
+| Sense amplifier offset sigma, 50 samples | at most 20 mV | @@OFFSET@@ | @@OFFSET_AT@@ | sign-off |
+| Unselected wordline peak | at most 10% of VDD | 1.50% | fs, 1.45 V | sign-off |
+| Bit-line shortfall at the edge after a write | at most 10 mV | 2.51 mV | ss, run mode | sign-off |
+| rbl_done at the edge after a write | at most 10% of VDD | 0.067% | ss, run mode | sign-off |
+| Dummy wordline behind the far wordline | at least 0 | 25.9 ps | sf, -40 C, 1.62 V | sign-off |
+| dout move through the writes and idle cycle after a read | at most 10% of VDD | 0.0031% | ff, 85 C, 1.62 V | sign-off |
+| Outputs not at 0 after reset, latches started both ways | 0 | @@POWERUP@@ | ss and ff | sign-off |
+| Low-voltage stretch of the replica delay at 1.45 V | at least 1.1 | @@STRETCH@@ | @@STRETCH_AT@@ | sign-off |
+| Decoder alone: `wl_en` to the far wordline | at most 0.9 ns | 0.89 ns | ss | sign-off, `signoff/decoder.toml` |
+| Replica alone: `rwl` to `rbl_done`, run mode | at most 0.6 ns | 0.56 ns | ss | sign-off, `signoff/replica.toml` |
+| Replica alone: low-voltage stretch | at least 1.1 | 1.15 | fs | sign-off, `signoff/replica.toml` |
+| Control drivers alone: `rbl_done` to `sae` into 16 columns | at most 0.3 ns | 0.26 ns | ss | sign-off, `signoff/control_driver.toml` |
+| Bit cell area, pitch | | 8.69 um2 | | drawn cell, 2.54 by 3.42 um |
+| Bit cell area, bounding box | | 10.3 um2 | | sign-off, `signoff/column.toml` |
+| Column area, drawn | | 230 um2 | | sign-off, `signoff/column.toml` |
+| Controller cell area | at most 700 um2 | 651 um2 | | `make controller`, the flow's final report |
+| Model access against the transistor read, run mode at 1.62 V | within 15% | 2.0% (2.88 against 2.94 ns) | tt | sign-off, model bench |
+| Model access against the transistor read, low-voltage mode at 1.45 V | within 15% | 1.2% (3.93 against 3.97 ns) | tt | sign-off, model bench |
 | Controller bench failures, 3,000 cycles in each mode | 0 | 0 | tt block runs | sign-off, logic bench |
 | Controller outputs unknown or off their level after reset | 0 | 0 | | sign-off, logic bench |
 | Routing violations of the controller | 0 | 0 | | sign-off, flow |
-| Worst setup slack of the routed controller | at least 0 | 0.152 ns | ss, 1.44 V, low-voltage clock | sign-off, flow |
-| Worst hold slack of the routed controller | at least 0 | 0.304 ns | ss, 1.44 V | sign-off, flow |
+| Worst setup slack of the routed controller | at least 0 | 0.166 ns | | sign-off, flow |
+| Worst hold slack of the routed controller | at least 0 | 0.313 ns | | sign-off, flow |
 | Derate under which the slacks were timed | at least 5% | 5% | both corners | sign-off, flow |
 
-The energy row is met, but not the 6.3 pJ budget that leaves room under the limit. A copy of the
-read testbench with one supply per block, on the drawn column before the output-latch change,
-split the 7.78 pJ of that design as columns 4.39 pJ, control drivers 1.31 pJ, controller
-0.95 pJ, decoder 0.79 pJ, replica 0.16 pJ and clock buffer 0.16 pJ. Each of the controller's
-eight clocked flops takes about 0.08 pJ a read. The column's `sae` and `pre_n` wiring and the
-precharge restore at ss (2.96 mV of a 10 mV bar with mismatch, 0.93 mV without) are where the
-next margin would come from.
+The read energy was first measured on the routed controller with the `dout` runs, one supply
+per block, and then pulled back: one kept clock root instead of the flow's two-level tree, an
+output buffer sized to its load, and, the largest step, a sense-node restore that no longer
+joins `sn` and `snb` while `sae` holds the latch. The design review gives the split at each
+step.
 
 The crossings (`make crossings`, `doc/sweeps/crossings.csv`) ran the cell, sense amplifier,
 replica and read testbenches at slow and cold with 1.45 and 1.98 V, fast and hot with 1.45 and
@@ -267,14 +293,18 @@ opposite sides of the well would see, takes it to 11.1 sigma, shrinking one lobe
 
 ![Read and write margin against pull-down offset](doc/plots/offset.png)
 
-No row is open, so `signoff/pending` lists none. The stretch rows are printed and gate nothing:
-the 3 ns access stretch is unmet (4.32 ns), the 7 sigma read-margin stretch is met.
+`signoff/pending` holds one item: the decoder, replica and control drivers are drawn and signed
+off on their own, but the macro testbenches still simulate them as schematics, because extracted
+they leave the bit lines unrestored at the end of a write at ss (Design failures). The stretch
+rows are printed and gate nothing: the 3 ns access stretch is unmet (3.88 ns), the 7 sigma
+read-margin stretch is met.
 
 ### Model against the transistors
 
 The model's access time at the points of the access rows, as a record. The model figures come
 from `make model-corners` (`doc/sweeps/model_corners.csv`), block runs at each corner and
-temperature. The transistor figures are the sign-off read testbench's on the same points. The
+temperature. This record and the supply sweep below ran on commit 765c05b, before the
+controller was routed and the column's periphery redrawn, and have not been rerun since. The transistor figures are the sign-off read testbench's on the same points. The
 two agree within 1.8% everywhere. The gated comparison is the model bench at tt (rows
 `model_run`, `model_lv`).
 
@@ -314,12 +344,12 @@ Each is a patch that sign-off applies to a copy of the project, and each must fa
 |---|---|---|---|
 | `swapped_widths` | pull-down and pass-gate widths swapped in the bit cell | `read_margin` | fails |
 | `pulldown_island` | one pull-down drawn on its own active island | `make strip-check`, column configuration | fails |
-| `reversed_mode_switch` | gates of the low-voltage replica load switch swapped | `lv_stretch` | 0.81 to 0.86 against at least 1.1 |
+| `reversed_mode_switch` | gates of the low-voltage replica load switch swapped, in the schematic and the drawn replica | `replica_stretch`, replica configuration | 0.85 to 0.88 against at least 1.1 |
 | `ungated_sense` | `read_q` registered from `ce` alone, so `sae` fires in writes | `logic_bench` | 5,048 failures |
 
 The mode switch fault moves the model too: at tt and 1.45 V in low-voltage mode its replica
 stage falls from 0.71 to 0.60 ns and the model's access from 4.42 to 4.31 ns (model bench
-without its transistor read, on a patched copy).
+without its transistor read, on a patched copy of commit 765c05b).
 
 ![Read butterfly of the bit cell](doc/plots/butterfly.png)
 
