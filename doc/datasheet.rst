@@ -215,23 +215,23 @@ mode, 1.45 V in low-voltage mode.
      - uA
      - CI, ff, 85 C, 1.98 V, extracted column. No typical run was made on this design.
    * - Read noise margin, mean over sigma
-     - @@RSNM@@
+     - 13.0
      -
      -
      - sigma
-     - CI, 200 samples at 1.45 V. Min @@RSNM_AT@@.
+     - CI, 200 samples at 1.45 V. Min sf, 85 C, 1.45 V.
    * - Write margin, mean over sigma
-     - @@WM@@
+     - 8.14
      -
      -
      - sigma
-     - CI, 200 samples at 1.45 V. Min @@WM_AT@@.
+     - CI, 200 samples at 1.45 V. Min fs, 85 C, 1.45 V.
    * - Sense amplifier offset, sigma
      -
      -
-     - @@OFFSET@@
+     - 14.2
      - mV
-     - CI, 50 samples at each corner, schematic. Max @@OFFSET_AT@@.
+     - CI, 50 samples at each corner, schematic. Max tt.
 
 .. list-table::
    :header-rows: 1

@@ -537,7 +537,7 @@ gives 6.69 pJ with the three blocks extracted (no split run), and 6.30 pJ once t
 amplifier is drawn from the generators with 0.84 um latch gates. Extracted, the three blocks
 leave the bit lines unrestored at the end of a write at ss (Design failures, "Drawn periphery
 too slow for the end of a write"), so the signed-off macro keeps them as schematics for now,
-and its read energy is given in the README. The decoder's enable moved into its low predecode lines, so rows
+and its read energy is 5.96 pJ at tt in the CI run on commit 0e9b238. The decoder's enable moved into its low predecode lines, so rows
 became NAND2, cut the decoder's own read from 1,085 to 882 fJ in its testbench and passed its
 rows, but the enable then led the low address bits at the predecode by only 13 to 42 ps at
 tt, ss, ff and sf (35 to 75 ps before), so it was set aside.
@@ -607,6 +607,58 @@ the whole width) take most of the excess.
 
 CPU time
 --------
+
+The whole ``bash .ci/run`` on commit 0e9b238 (fresh clone, empty HOME, 7 macro workers beside one
+worker for the four block configurations) took 74.3 minutes of wall time and 483 CPU-minutes of
+user time, against 90 minutes and 480 CPU-minutes asked for, so the CPU bound is missed by
+3 minutes. Per bench, each run timed from its deck to the end of its log (one ngspice thread a
+run, so wall time is about CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - Mean
+     - Longest
+     - CPU-minutes
+   * - march, both modes
+     - 21
+     - 14.3 min
+     - 21.4 min
+     - 300
+   * - read
+     - 22
+     - 4.9 min
+     - 7.3 min
+     - 108
+   * - sense_offset, one sample
+     - 250
+     - 8 s
+     - 11 s
+     - 34
+   * - model, both modes
+     - 2
+     - 5.5 min
+     - 6.8 min
+     - 11
+   * - butterfly and write_margin, one sample each
+     - 4,000
+     - 0.2 s
+     - 0.3 s
+     - 13
+   * - address, standby, logic
+     - 3
+     - 4.4 min
+     - 6.2 min
+     - 13
+
+The march grew from 12.2 to 14.3 minutes a run since the last CI run: the routed controller, the
+join estimates and the redrawn column's periphery add nodes, and the block configurations ran
+beside the seven macro workers. The runs below are from the earlier CI runs and stay as a record.
+
+Earlier CPU records
+-------------------
 
 Times from the whole ``bash .ci/run`` on commit 5ec54f8 in a fresh clone, signoff on 7 cores for
 the macro beside 1 core for the column, each run timed from the writing of its deck to the end of

@@ -242,3 +242,13 @@ the controller's join estimates the march still left 190 mV. The macro testbench
 keep the three blocks as schematics for now (0.48 mV and 0.03% in the same march, before the
 sense amplifier was redrawn), and the end of a write must be shortened before they can be
 extracted there.
+
+Planted controller slip refused by its own build
+------------------------------------------------
+
+In the CI run on commit 0e9b238 every row held, but the planted fault ``ungated_sense`` did not
+build: the flow routed the patched controller with an ``a31oi_4``, and the build's check that every
+kit cell of the routed netlist has a ``[[cell]]`` entry for extraction stopped it. signoff counts
+a fault that does not build as not caught. The check belongs to the sign-off of the product's own
+netlist, not to every build, so it moved into the flow's timing step (``run_flow.sh time``), which
+the fault does not rerun.

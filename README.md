@@ -40,20 +40,19 @@ testbenches simulate the column extracted, and the other three blocks, for now, 
 ## Main results
 
 Binding rows of the specification, at the worst of the corners each covers, from the whole CI
-run on commit 0e9b238 (see Results for what each figure simulated).
+run on commit 0e9b238 (see Results for what each figure simulated and for that run's verdict).
 
 | Row | Limit | EBERS | Worst case |
 |---|---|---|---|
 | Read access, run mode at 1.62 V | at most 5 ns | 3.88 ns | ss, -40 C |
 | Read access, low-voltage mode at 1.45 V | at most 12 ns | 5.96 ns | ss, -40 C |
-| Read noise margin, mean over sigma, 200 samples | at least 6 | @@RSNM@@ | @@RSNM_AT@@ |
-| Write margin, mean over sigma, 200 samples | at least 6 | @@WM@@ | @@WM_AT@@ |
+| Read noise margin, mean over sigma, 200 samples | at least 6 | 13.0 | sf, 85 C, 1.45 V |
+| Write margin, mean over sigma, 200 samples | at least 6 | 8.14 | fs, 85 C, 1.45 V |
 | Standby leakage, clock stopped | at most 3 uA | 0.32 uA | ff, 1.98 V, 85 C |
 | Energy per read, worst legal sequence | at most 7 pJ | 5.96 pJ | tt, 1.8 V, 27 C |
 | Model access against transistors, run mode | within 15% | 2.0% | tt, 1.62 V |
 | Model access against transistors, low-voltage mode | within 15% | 1.2% | tt, 1.45 V |
 | Read access, stretch | at most 3 ns | 3.88 ns, unmet | ss, -40 C |
-
 
 ## Operation
 
@@ -216,16 +215,19 @@ must settle within the clock stage that the access budget leaves it (1.15 ns in 
 ## Results
 
 The macro testbenches simulate the drawn column as its extracted netlist (capacitance only),
-the routed controller and the testbench drivers as extracted kit cells, the decoder, replica
-and control drivers as their schematics (the drawn devices' sizes with junction estimates, but no wire),
-and the joins between blocks as wire estimates at the kit's 0.19 fF/um. signoff therefore
-reports the macro rows "on the schematic". The bit-cell margins and the sense amplifier's offset come from
-schematics, as the specification asks for the margins. Figures marked "sign-off" come from the
-whole `bash .ci/run` on commit 0e9b238 in a fresh clone with an empty HOME (`signoff run` of
-every configuration, @@CI_VERDICT@@), at the worst corner of those each row covers. The others
-come from single runs of `signoff sim signoff/ebers.toml BENCH` with the options shown and
-`--samples 0`. The datasheet (`doc/datasheet.rst`) gives the same figures as minimum, typical
-and maximum for each mode.
+the routed controller and the testbench drivers as extracted kit cells, the decoder, replica and
+control drivers as their schematics (the drawn devices' sizes with junction estimates, but no
+wire), and the joins between blocks as wire estimates at the kit's 0.19 fF/um. signoff
+therefore reports the macro rows "on the schematic". The bit-cell margins and the sense
+amplifier's offset come from schematics. Figures marked "sign-off" come from the whole
+`bash .ci/run` on commit 0e9b238 in a fresh clone with an empty HOME (`signoff run` of every
+configuration, 74 minutes), at the worst corner of those each row covers. In that run every row
+of every configuration was met, and the column, decoder, replica and control-driver
+configurations ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL on one item: the planted
+fault `ungated_sense` did not build, because the flow script's check that every routed kit cell
+is listed for extraction refused the patched netlist. That check now runs in the flow's timing
+step, and the faults alone were rerun on the mended commit (design failures). The datasheet
+(`doc/datasheet.rst`) gives the same figures as minimum, typical and maximum for each mode.
 
 | Figure | Limit | EBERS | Worst case | Run |
 |---|---|---|---|---|
@@ -240,20 +242,20 @@ and maximum for each mode.
 | Energy per read, worst legal sequence, controller included | at most 7 pJ (budget 6.65) | 5.96 pJ | tt, 1.8 V, 27 C | sign-off |
 | Energy per write, largest write of the read testbench | | 6.63 pJ | tt, 1.8 V, 27 C | sign-off, read testbench |
 | Standby leakage, clock stopped | at most 3 uA (budget 0.5) | 0.32 uA | ff, 1.98 V, 85 C | sign-off |
-| Write margin, mean over sigma, 200 samples | at least 6 | @@WM@@ | @@WM_AT@@ | sign-off |
-| Read noise margin, mean over sigma, 200 samples | at least 6 | @@RSNM@@ | @@RSNM_AT@@ | sign-off |
-| Read noise margin, mean over sigma, stretch | at least 7 | @@RSNM@@ | @@RSNM_AT@@ | sign-off |
+| Write margin, mean over sigma, 200 samples | at least 6 | 8.14 | fs, 85 C, 1.45 V | sign-off |
+| Read noise margin, mean over sigma, 200 samples | at least 6 | 13.0 | sf, 85 C, 1.45 V | sign-off |
+| Read noise margin, mean over sigma, stretch | at least 7 | 13.0 | sf, 85 C, 1.45 V | sign-off |
 | Read noise margin, no mismatch | | 336 mV | tt, 1.45 V, -40 C | butterfly, `--corner tt --at vdd=1.45 --at temp=-40`, on the same schematic cell |
 | Split at the latch inputs as `sae` crosses 0.2 VDD, march | at least 120 mV | 302 mV | sf, 1.45 V, low-voltage mode | sign-off |
 | Split at the latch inputs, read testbench | at least 120 mV | 329 mV | sf, -40 C, 1.45 V, low-voltage mode | sign-off |
-| Sense amplifier offset sigma, 50 samples | at most 20 mV | @@OFFSET@@ | @@OFFSET_AT@@ | sign-off |
+| Sense amplifier offset sigma, 50 samples | at most 20 mV | 14.2 mV | tt | sign-off |
 | Unselected wordline peak | at most 10% of VDD | 1.50% | fs, 1.45 V | sign-off |
 | Bit-line shortfall at the edge after a write | at most 10 mV | 2.51 mV | ss, run mode | sign-off |
 | rbl_done at the edge after a write | at most 10% of VDD | 0.067% | ss, run mode | sign-off |
 | Dummy wordline behind the far wordline | at least 0 | 25.9 ps | sf, -40 C, 1.62 V | sign-off |
 | dout move through the writes and idle cycle after a read | at most 10% of VDD | 0.0031% | ff, 85 C, 1.62 V | sign-off |
-| Outputs not at 0 after reset, latches started both ways | 0 | @@POWERUP@@ | ss and ff | sign-off |
-| Low-voltage stretch of the replica delay at 1.45 V | at least 1.1 | @@STRETCH@@ | @@STRETCH_AT@@ | sign-off |
+| Outputs not at 0 after reset, latches started both ways | 0 | 0 | ss and ff | sign-off |
+| Low-voltage stretch of the replica delay at 1.45 V | at least 1.1 | 1.15 | fs, 85 C | sign-off |
 | Decoder alone: `wl_en` to the far wordline | at most 0.9 ns | 0.89 ns | ss | sign-off, `signoff/decoder.toml` |
 | Replica alone: `rwl` to `rbl_done`, run mode | at most 0.6 ns | 0.56 ns | ss | sign-off, `signoff/replica.toml` |
 | Replica alone: low-voltage stretch | at least 1.1 | 1.15 | fs | sign-off, `signoff/replica.toml` |
