@@ -251,4 +251,7 @@ build: the flow routed the patched controller with an ``a31oi_4``, and the build
 kit cell of the routed netlist has a ``[[cell]]`` entry for extraction stopped it. signoff counts
 a fault that does not build as not caught. The check belongs to the sign-off of the product's own
 netlist, not to every build, so it moved into the flow's timing step (``run_flow.sh time``), which
-the fault does not rerun.
+the fault does not rerun. The patched build then routed to four kit cells (``a31oi_4``,
+``and2_4``, ``nand2b_4``, ``o221ai_2``) that the logic and model benches did not list, and the
+logic bench's block runs stopped on an unknown subcircuit. Those cells are listed now, and the
+logic bench on a patched copy gave 5,048 failures (``signoff sim`` of ``logic``).

@@ -226,8 +226,9 @@ of every configuration was met, and the column, decoder, replica and control-dri
 configurations ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL on one item: the planted
 fault `ungated_sense` did not build, because the flow script's check that every routed kit cell
 is listed for extraction refused the patched netlist. That check now runs in the flow's timing
-step. Rerun on the mended commit, `ungated_sense` then built but was not caught (planted faults
-below). The datasheet
+step. The routed slip also uses four kit cells that the logic bench's block runs did not list,
+so they are listed now. On a patched copy the logic bench then gave 5,048 failures; the whole
+CI was not rerun after these two mends. The datasheet
 (`doc/datasheet.rst`) gives the same figures as minimum, typical and maximum for each mode.
 
 | Figure | Limit | EBERS | Worst case | Run |
@@ -296,8 +297,7 @@ opposite sides of the well would see, takes it to 11.1 sigma, shrinking one lobe
 
 ![Read and write margin against pull-down offset](doc/plots/offset.png)
 
-`signoff/pending` holds two items. The planted slip `ungated_sense` is not caught on the routed
-controller (see the planted faults below). The decoder, replica and control drivers are drawn and signed
+`signoff/pending` holds one item: the decoder, replica and control drivers are drawn and signed
 off on their own, but the macro testbenches still simulate them as schematics, because extracted
 they leave the bit lines unrestored at the end of a write at ss (Design failures). The stretch
 rows are printed and gate nothing: the 3 ns access stretch is unmet (3.88 ns), the 7 sigma
@@ -349,7 +349,7 @@ Each is a patch that sign-off applies to a copy of the project, and each must fa
 | `swapped_widths` | pull-down and pass-gate widths swapped in the bit cell | `read_margin` | fails |
 | `pulldown_island` | one pull-down drawn on its own active island | `make strip-check`, column configuration | fails |
 | `reversed_mode_switch` | gates of the low-voltage replica load switch swapped, in the schematic and the drawn replica | `replica_stretch`, replica configuration | 0.85 to 0.88 against at least 1.1 |
-| `ungated_sense` | `read_q` registered from `ce` alone, so `sae` fires in writes | `logic_bench` | not caught in sign-off: the routed slip uses kit cells the logic bench's block runs do not list, so they stop first; listed in `signoff/pending` (5,048 failures on commit 765c05b) |
+| `ungated_sense` | `read_q` registered from `ce` alone, so `sae` fires in writes | `logic_bench` | 5,048 failures (logic bench on a patched copy, `signoff sim`, see below) |
 
 The mode switch fault moves the model too: at tt and 1.45 V in low-voltage mode its replica
 stage falls from 0.71 to 0.60 ns and the model's access from 4.42 to 4.31 ns (model bench
